@@ -1,0 +1,20 @@
+Gilrest start-up with VIN, VREF and IBIAS ramping together in 10 us, 150 Ohm load
+.include $ROOT/spice/gilrest_core.spice
+.include $ROOT/spice/gilrest.spice
+.param vin_dc={vdd} vin_ac=0 ramp0=0 t_ramp=10u rip_pp=0
+.include $ROOT/benches/fixture.spice
+
+xdut vin vout vref ibias 0 gilrest
+rload vout 0 150
+.save v(vout) v(vin)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n 150u uic
+wrdata startup.txt v(vout)
+meas tran vout_end_v find v(vout) at=150u
+meas tran vout_peak_v max v(vout) from=10u to=150u
+.endc
+.end

@@ -26,9 +26,11 @@ echo "a1_gain_db = $&a1_gain_db"
 echo "a2_gain_db = $&a2_gain_db"
 echo "a2_sign = $&a2_sign"
 echo "chain_gain_db = $&chain_gain_db"
+let ota_corner = ota_gain_db - 3
+set ota_corner_db = "$&ota_corner"
 ac dec 20 1k 1g
 let ota = db(v(xdut.eo)/v(fb_amp))
-meas ac ota_pole_hz when ota=ota_gain_db-3
+meas ac ota_pole_hz when ota=$ota_corner_db
 let ota_pole_mhz = ota_pole_hz/1e6
 echo "ota_pole_mhz = $&ota_pole_mhz"
 

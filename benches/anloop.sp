@@ -38,8 +38,8 @@ foreach name 0ma 1ma 10ma
   let ti = -iprobe/(iprobe + 1)
 
 * The loop is positive, so its transmission is minus the return ratio.
-  let t = -($voltage_run.tv*ti - 1)/($voltage_run.tv + ti + 2)
-  wrdata loop_$name.txt t
+  let t = -({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+  wrdata loop_{$name}.txt t
   let case = case + 1
 end
 .endc

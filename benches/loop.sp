@@ -37,8 +37,8 @@ foreach name 0ma 1ma 10ma
   let iprobe = -i(vprobe)
   let ti = -iprobe/(iprobe + 1)
 
-  let t = ($voltage_run.tv*ti - 1)/($voltage_run.tv + ti + 2)
-  wrdata loop_$name.txt t
+  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+  wrdata loop_{$name}.txt t
   let case = case + 1
 end
 .endc

@@ -14,25 +14,22 @@ set num_threads=1
 
 * GILREST
 ac lin 1 5meg 5meg
-let gilrest_psr = db(v(vout)/v(vin))
-let gilrest_track = abs(1 - v(gate)/v(vin))
-let a = gilrest_psr[0]
-let b = gilrest_track[0]
+let psr = db(v(vout)/v(vin))
+let track = abs(1 - v(gate)/v(vin))
+set gilrest_psr = "$&psr"
+set gilrest_track = "$&track"
 
 * PEER
 alter rjoin 1e12
 alter rpeer 1m
 ac lin 1 5meg 5meg
-let peer_psr = db(v(vout)/v(vin))
-let peer_track = abs(1 - v(gate)/v(vin))
-let c = peer_psr[0]
-let d = peer_track[0]
-
-let gain = c - a
-echo "psr_5m_db = $&a"
-echo "track_5m = $&b"
-echo "peer_psr_5m_db = $&c"
-echo "peer_track_5m = $&d"
-echo "gain_5m_db = $&gain"
+let psr = db(v(vout)/v(vin))
+let track = abs(1 - v(gate)/v(vin))
+let gain_5m_db = psr - $gilrest_psr
+echo "psr_5m_db = $gilrest_psr"
+echo "track_5m = $gilrest_track"
+echo "peer_psr_5m_db = $&psr"
+echo "peer_track_5m = $&track"
+echo "gain_5m_db = $&gain_5m_db"
 .endc
 .end

@@ -12,7 +12,7 @@ iload vout 0 dc 10m
 
 .control
 set num_threads=1
-ac dec 20 100k 10meg
+ac dec 20 100k 20meg
 let eo = abs(v(xdut.eo)/v(vin))
 let a1o = abs(v(xdut.a1o)/v(vin))
 let gate_error = abs(1 - v(gate)/v(vin))

@@ -1,0 +1,29 @@
+* A_N: AC-coupled gm stage into a transimpedance stage with follower feedback (modified Cherry-Hooper)
+* Gain = gm(XMin) / (gm + gmbs)(XMfb). Both run at the same current density, so the gain is a
+* current ratio divided by the follower's body-effect factor. The output is set by x plus the
+* follower's VGS, both referred to ground, so VIN reaches it only through output conductances.
+* Diffusion estimate for every MOS: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*ceil(nf/2).
+.subckt an vin gnd nb pb in out
+
+* INPUT COUPLING
+xcin in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 25 times the input gate, so the divider barely moves
+* 2.2 MOhm from the replica's gate puts the high-pass corner near 70 kHz, 4 degrees of lead at 1 MHz.
+xrb1 g1 rb1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ 0.74 MOhm a segment
+xrb2 rb1 rb2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xrb3 rb2 r gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* REPLICA
+* A diode at the input device's density sets its current. Its VDS equals the VGS of XMcs at the
+* same density, which is the input device's VDS, so the copy is exact to first order.
+xmrsrc r pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, one pb unit
+xmr r r gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA/um, moderate inversion
+
+* TRANSCONDUCTANCE STAGE
+xmin x g1 gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six replica fingers, 12 uA
+xmsrc x pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, four pb units; the follower carries the other 4 uA
+
+* TRANSIMPEDANCE STAGE
+xmcs out x gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve replica fingers, 24 uA, gm near 0.5 mS drives C_FB
+xmload out pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 uA, twelve pb units
+xmfb vin out x gnd sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two replica fingers, 4 uA; 6/2 over 1 + gmbs/gm sets the gain
+.ends an

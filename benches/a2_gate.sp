@@ -3,16 +3,26 @@ Gilrest chain gains and the gate pole with the main loop open, 10 mA
 .param vin_dc={vdd} vin_ac=0 ramp0=1 t_ramp=10u rip_pp=0
 .include $ROOT/benches/fixture.spice
 
-* LOOP OPENED FOR AC
+* LOOP OPENED BY SUPERPOSITION
+* The loop stays closed at DC through vprobe. Stage gains are node ratios, which need no break.
+* The gate impedance with fb_amp held at AC ground is the igate run less the vprobe run scaled
+* to cancel the AC that igate leaves on fb_amp.
 xdut vin vout vref ibias 0 fb_div fb_amp gate gate gate gilrest_core
-lbreak fb_div fb_amp 1e6
-cbreak fb_amp drive 1
-vdrive drive 0 dc 0 ac 1
+vprobe fb_amp fb_div dc 0 ac 1
 igate 0 gate dc 0 ac 0
-iload vout 0 dc 10m
+iload 0 load dc 10m
 
 .control
 set num_threads=1
+* A failed operating point falls back to a 400 us transient from a supply step. The ramped
+* variant leaves current sources at zero in this ngspice, so it is not used.
+optran 1 1 1 50n 400u 0
+
+* OPERATING POINT
+* A bench whose solver fell back to a transient shows it here, far from 1.5 V.
+op
+let vout_op = v(vout)
+echo "vout_op = $&vout_op"
 
 * STAGE GAINS
 ac lin 1 1k 1k
@@ -35,14 +45,27 @@ let ota_pole_mhz = ota_pole_hz/1e6
 echo "ota_pole_mhz = $&ota_pole_mhz"
 
 * GATE ADMITTANCE
-alter @vdrive[acmag] = 0
-alter @igate[acmag] = 1
-ac lin 1 10k 10k
-let conductance = real(1/v(gate))
-set gate_conductance = "$&conductance"
-ac lin 1 10meg 10meg
-let capacitance = imag(1/v(gate))/(2*pi*10e6)
-set gate_capacitance = "$&capacitance"
+* Conductance at 10 kHz, capacitance at 10 MHz
+foreach hz 10k 10meg
+  alter @igate[acmag] = 0
+  alter @vprobe[acmag] = 1
+  ac lin 1 $hz $hz
+  let fb_p = v(fb_amp)
+  let gate_p = v(gate)
+  set probe_run = $curplot
+  alter @vprobe[acmag] = 0
+  alter @igate[acmag] = 1
+  ac lin 1 $hz $hz
+  let fb_p = {$probe_run}.fb_p
+  let gate_p = {$probe_run}.gate_p
+  let y_gate = 1/(v(gate) - gate_p*v(fb_amp)/fb_p)
+  let conductance = real(y_gate)
+  let capacitance = imag(y_gate)/(2*pi*frequency)
+  set gate_conductance_{$hz} = "$&conductance"
+  set gate_capacitance_{$hz} = "$&capacitance"
+end
+set gate_conductance = $gate_conductance_10k
+set gate_capacitance = $gate_capacitance_10meg
 let gate_pole_mhz = $gate_conductance/(2*pi*$gate_capacitance)/1e6
 let gate_conductance_us = $gate_conductance*1e6
 let gate_capacitance_pf = $gate_capacitance*1e12

@@ -8,10 +8,13 @@ Gilrest A_N and C_FB local loop by Tian injection at an_in, 0, 1 and 10 mA
 xdut vin vout vref ibias 0 fb fb gate an_in gate gilrest_core
 vprobe an_in gate dc 0 ac 1
 iinj 0 an_in dc 0 ac 0
-iload vout 0 dc 0
+iload 0 load dc 0
 
 .control
 set num_threads=1
+* A failed operating point falls back to a 400 us transient from a supply step. The ramped
+* variant leaves current sources at zero in this ngspice, so it is not used.
+optran 1 1 1 50n 400u 0
 set wr_singlescale
 set wr_vecnames
 let loads = vector(3)

@@ -21,3 +21,10 @@ cibias vin ibias 50f
 lbond vout vout_b 1n
 resr vout_b vout_c 20m
 cout vout_c 0 1u
+
+* LOAD
+* The bench's iload drives node load through 1 Ohm, and bload draws that many amperes from VOUT.
+* The tanh makes the sink fade below 0.1 V, so the solver's stepping cannot pull VOUT far
+* negative. At 1.5 V it is an ideal current sink, for AC too.
+rload_sense load 0 1
+bload vout 0 i = v(load)*tanh(v(vout)/0.05)

@@ -8,10 +8,13 @@ Gilrest main loop gain by Tian injection at fb, 0, 1 and 10 mA
 xdut vin vout vref ibias 0 fb_div fb_amp gate gate gate gilrest_core
 vprobe fb_amp fb_div dc 0 ac 1
 iinj 0 fb_amp dc 0 ac 0
-iload vout 0 dc 0
+iload 0 load dc 0
 
 .control
 set num_threads=1
+* A failed operating point falls back to a 400 us transient from a supply step. The ramped
+* variant leaves current sources at zero in this ngspice, so it is not used.
+optran 1 1 1 50n 400u 0
 set wr_singlescale
 set wr_vecnames
 let loads = vector(3)

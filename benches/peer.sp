@@ -7,10 +7,13 @@ Gilrest against its peer with C_FB disconnected, 10 mA
 xdut vin vout vref ibias 0 fb fb gate gate cfb_top gilrest_core
 rjoin cfb_top gate 1m
 rpeer cfb_top 0 1e12
-iload vout 0 dc 10m
+iload 0 load dc 10m
 
 .control
 set num_threads=1
+* A failed operating point falls back to a 400 us transient from a supply step. The ramped
+* variant leaves current sources at zero in this ngspice, so it is not used.
+optran 1 1 1 50n 400u 0
 
 * GILREST
 ac lin 1 5meg 5meg

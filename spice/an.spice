@@ -6,11 +6,19 @@
 .subckt an vin gnd nb pb in out
 
 * INPUT COUPLING
-xcin in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 25 times the input gate, so the divider barely moves
-* 2.2 MOhm from the replica's gate puts the high-pass corner near 70 kHz, 4 degrees of lead at 1 MHz.
-xrb1 g1 rb1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ 0.74 MOhm a segment
-xrb2 rb1 rb2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xrb3 rb2 r gnd sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xcin in g1 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, about 35 times the input gate, so the divider barely moves
+* 1 MOhm from the replica's gate puts the high-pass corner near 110 kHz, 6 degrees of lead at 1 MHz.
+* res_high_po, because res_xhigh_po can give ngspice a false operating point.
+xrb1 g1 rb1 gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm a segment
+xrb2 rb1 rb2 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb3 rb2 rb3 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb4 rb3 rb4 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb5 rb4 rb5 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb6 rb5 rb6 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb7 rb6 rb7 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb8 rb7 rb8 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb9 rb8 rb9 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+xrb10 rb9 r gnd sky130_fd_pr__res_high_po w=0.35 l=100
 
 * REPLICA
 * A diode at the input device's density sets its current. Its VDS equals the VGS of XMcs at the

@@ -53,10 +53,11 @@ echo "an_bw_mhz = $&an_bw_mhz"
 * VIN carries the AC signal and an_in is held at AC ground.
 alter @vsig[acmag] = 0
 alter @vsup[acmag] = 1
-ac dec 1 1meg 10meg
+ac dec 20 100k 100meg
 let s = mag(v(an_out)/v(vin))
 meas ac an_supply_1m find s at=1e6
 meas ac an_supply_10m find s at=10e6
+meas ac an_supply_worst max s from=0.99e6 to=10.01e6
 ac lin 1 5meg 5meg
 let s5 = mag(v(an_out)/v(vin))
 echo "an_supply_5m = $&s5"

@@ -29,7 +29,7 @@ echo "vout_op = $&vout_op"
 
 * VIN SHARE OF EO, A1O AND THE GATE
 alter @vsup[acmag] = 1
-ac dec 20 100k 20meg
+ac dec 20 100k 100meg
 let fb_v = v(fb_amp)
 let vin_v = v(vin)
 let eo_v = v(xdut.eo)
@@ -38,7 +38,7 @@ let gate_v = v(gate)
 set vin_run = $curplot
 alter @vsup[acmag] = 0
 alter @vprobe[acmag] = 1
-ac dec 20 100k 20meg
+ac dec 20 100k 100meg
 let k = {$vin_run}.fb_v/v(fb_amp)
 let vin_open = {$vin_run}.vin_v - k*v(vin)
 let eo = abs(({$vin_run}.eo_v - k*v(xdut.eo))/vin_open)
@@ -54,6 +54,7 @@ meas ac gate_error_100k find gate_error at=1e5
 meas ac gate_error_1m find gate_error at=1e6
 meas ac gate_error_5m find gate_error at=5e6
 meas ac gate_error_10m find gate_error at=10e6
+meas ac gate_error_worst max gate_error from=99e3 to=10.01e6
 
 * GATE CONDUCTANCE G AT 10 KHZ
 ac lin 1 10k 10k

@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: tables signoff
 
 deps:
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # GM/ID TABLES
 tables:
@@ -27,6 +27,7 @@ sim:
 # SIGN-OFF
 # Every configuration runs whole. SIGNOFF OPEN passes while its misses are on the pending list.
 signoff: tables
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -24,7 +24,8 @@ plan, also without simulation.
      - blocking
      - Gate pole budgeted at 1.5 to 3 MHz at 10 mA, with the 10 mA crossing
        below half of it.
-     - ``peer`` (psr_peer_5m), ``a2_gate`` (gate_pole_mhz), ``loop``
+     - ``peer`` (psr_peer_5m, 8.4 dB at tt), ``a2_gate`` (row gate_pole,
+       2.83 to 3.27 MHz, missed at ss_cold and pending), ``loop``
    * - R2
      - tt, 10 mA. C_GD of pfet_01v8 is a small share of the gate capacitance,
        so a C_FB sized for the least C_GD + C_P cancels only about 80 % at tt.
@@ -33,14 +34,17 @@ plan, also without simulation.
        at the corner with the highest A_VN. A_N spread within 5 %, pass gm/gds
        at least 16. No capacitor is added at the gate, since it would only
        help the peer.
-     - ``pass_dev`` (cgd, cgg, gm, gds), ``an_gain``, ``peer``
+     - ``pass_dev`` (row pass_gm_gds, 23.5), ``an_gain`` (row an_gain,
+       2.81 to 2.82), ``vin_share`` (rows cancellation, 0.94 at tt, and
+       cancellation_bound, 1.09 at ss_cold, pending), ``peer``
    * - R3
      - ff_hot, 10 mA. The stage gain ranges allow 42 to 64 dB in the chain, so
        the loop can cross again at 60 to 230 MHz with an unbounded margin.
      - serious
      - One chain budget of 36 to 40 dB. The margin is the least over every
        unity crossing up to 10 GHz.
-     - ``loop`` (every crossing, gain above 5 MHz), ``a2_gate`` (chain_gain_db)
+     - ``loop`` (every crossing, gain above 5 MHz), ``a2_gate`` (row
+       chain_gain, 35.9 to 43.4 dB, pending)
    * - R4
      - Every corner. An A_N that inverts gives +C_FB(1 + 3), tracks less
        ripple than the peer, and a loop bench would still show 180 degrees.
@@ -61,7 +65,8 @@ plan, also without simulation.
        gives 43 to 62 mA and start-up takes up to 49 us.
      - serious
      - A2 swings down to 0.1 V and the pass array gives at least 70 mA there.
-     - ``startup``, ``pass_dev`` (full_drive_ma)
+     - ``startup`` (30.1 us worst), ``pass_dev`` (row full_drive, 97 mA at
+       ss_cold)
    * - R7
      - ff_hot, IBIAS absent or late. The gate holds only a capacitive share of
        VIN and VOUT climbs toward VIN.
@@ -98,7 +103,7 @@ plan, also without simulation.
      - serious
      - The gate share of VIN with the loop open is budgeted, and every stage
        states the rail its output is referred to.
-     - ``vin_share``, ``psr``
+     - ``vin_share`` (row gate_share), ``psr``
    * - R13
      - A positive local loop measured from -180 degrees says nothing, and the
        no-load crossing near 2 kHz lies below a 100 kHz sweep.
@@ -120,7 +125,7 @@ plan, also without simulation.
      - serious
      - The gain from VIN to an_out with an_in at AC ground is budgeted at 0.1
        or less from 1 to 10 MHz.
-     - ``an_gain`` (an_supply_1m, _5m, _10m)
+     - ``an_gain`` (row an_supply, worst 0.015 at ff_hot)
    * - R16
      - A chain that keeps the gate within 0.5 of VIN, open loop, allows only
        2.3 dB over the peer at 5 MHz, because C_FB cannot cancel a conductive
@@ -128,4 +133,10 @@ plan, also without simulation.
      - serious
      - The gate share of VIN through A2, with the eo and a1o paths, is held
        within 0.05 of one at 5 MHz at typical, and within 0.5 elsewhere.
-     - ``vin_share`` (gate_error_5m)
+     - ``vin_share`` (row a2_share_5m, 0.028 at tt; row gate_share, worst
+       0.066)
+
+The figures in the last column come from one run of
+``signoff run signoff/gilrest.toml`` on the schematic netlists at tt, ss_cold
+and ff_hot. Nothing is extracted yet. The planted fault of R4, the transients of
+R7 and the C_FF comparison of R14 are not run yet and stand in the pending list.

@@ -42,6 +42,8 @@ meas ac bias_ripple_n_10m find ripple_n at=10e6
 meas ac bias_ripple_p_1m find ripple_p at=1e6
 meas ac bias_ripple_p_5m find ripple_p at=5e6
 meas ac bias_ripple_p_10m find ripple_p at=10e6
+meas ac bias_ripple_n_worst max ripple_n from=0.99e6 to=10.01e6
+meas ac bias_ripple_p_worst max ripple_p from=0.99e6 to=10.01e6
 
 * START-UP
 * VIN, VREF and IBIAS ramp together from zero.

@@ -59,7 +59,8 @@ plan, also without simulation.
      - serious
      - Each bias line is filtered by two RC sections (about 1 MOhm and
        4.5 pF). The fixture is unchanged.
-     - ``bias_ripple``, ``psr``, ``peer``
+     - ``bias_ripple`` (rows bias_ripple_n and bias_ripple_p, worst
+       0.39 %/V), ``psr``, ``peer``
    * - R6
      - ss_cold, 1.75 V, 150 Ohm. With A2 bottoming at 0.3 V the pass device
        gives 43 to 62 mA and start-up takes up to 49 us.

@@ -54,6 +54,7 @@ The project's own rows hold the block budgets of the architecture and the design
 
 | budget | limit | result over the corners | bench |
 |---|---|---|---|
+| VIN ripple on a mirrored bias current, 1 to 10 MHz | at most 1 %/V | 0.39 %/V at ff_hot | bias_ripple |
 | gate pole, 10 mA | 1.5 to 3 MHz | 2.83 to 3.27 MHz, missed at ss_cold | a2_gate |
 | chain gain fb_amp to gate | 36 to 40 dB | 35.9 to 43.4 dB, missed at ss_cold and ff_hot | a2_gate |
 | pass gm/gds at 10 mA | at least 16 | 23.5 | pass_dev |

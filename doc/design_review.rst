@@ -73,7 +73,9 @@ plan, also without simulation.
        VIN and VOUT climbs toward VIN.
      - minor
      - A pull-up below 1 uA from VIN to the gate.
-     - not run yet; listed in the pending list
+     - ``ibias_absent`` at ff_hot. IBIAS 20 us late is met (VOUT peak
+       1.506 V). IBIAS at 0 is missed (VOUT settles at 1.95 V) and stands in
+       the pending list.
    * - R8
      - ff_hot and ss_cold. A 40 mVpp triangle centred on the corner VIN leaves
        1.75 to 1.95 V.
@@ -139,5 +141,7 @@ plan, also without simulation.
 
 The figures in the last column come from one run of
 ``signoff run signoff/gilrest.toml`` on the schematic netlists at tt, ss_cold
-and ff_hot. Nothing is extracted yet. The planted fault of R4, the transients of
-R7 and the C_FF comparison of R14 are not run yet and stand in the pending list.
+and ff_hot. Nothing is extracted yet. The ``ibias_absent`` bench of R7 is run on its own
+(``make sim BENCH=ibias_absent CORNER=ff_hot``), since no row judges it. The
+planted fault of R4 and the C_FF comparison of R14 are not run yet and stand
+in the pending list.

@@ -30,7 +30,7 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **A_N's bias resistors used res_xhigh_po.** ngspice drops that resistor's temperature coefficient and can find false operating points with it. The 1 MOhm of input bias is now ten res_high_po segments, and the coupling capacitor grew to 1.5 pF to keep the high-pass corner near 110 kHz.
 
-**The pull-up does not hold the pass device off without IBIAS.** With the IBIAS source at 0, the fixture's 20 MOhm still feeds about 90 nA into the bias diode, and A2's sink (2.75 times that) with the feedback resistor's current outpulls the pull-up's 0.27 uA. The gate settles at 1.27 V and VOUT at 1.95 V at ff_hot (operating point in bench ibias_absent); the 200 us transient shows VOUT only at 0.13 V, because the bias lines charge through the 20 MOhm. A stronger pull-up would break the "under 1 uA" budget at 10 mA, so the fix (a bias-good detector that releases A2's sink, or a pull-up that fades as the bias comes up) is left for the next issue and the case is pending.
+**The pull-up does not hold the pass device off without IBIAS.** With the IBIAS source at 0, the fixture's 20 MOhm still feeds about 90 nA into the bias diode, and at tt A2's sink (0.20 uA) with the feedback resistor's current (0.14 uA) outpulls the pull-up's 0.27 uA. The gate settles at 1.27 V and VOUT at 1.95 V at ff_hot (operating point in bench ibias_absent); the 200 us transient shows VOUT only at 0.13 V, because the bias lines charge through the 20 MOhm. A stronger pull-up would break the "under 1 uA" budget at 10 mA, so the fix (a bias-good detector that releases A2's sink, or a pull-up that fades as the bias comes up) is left for the next issue and the case is pending.
 
 **Quiescent current is 113 uA against the 80 uA stretch row.** A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
 

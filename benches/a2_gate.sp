@@ -14,12 +14,8 @@ iload 0 load dc 10m
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 
 * OPERATING POINT
-* A bench whose solver fell back to a transient shows it here, far from 1.5 V.
 op
 let vout_op = v(vout)
 echo "vout_op = $&vout_op"

@@ -20,7 +20,6 @@ cw_an_out an_out 0 10f
 
 .control
 set num_threads=1
-option itl1=1000 itl6=1000
 
 * CURRENT
 op

@@ -12,9 +12,6 @@ iload 0 load dc 0
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 set wr_singlescale
 set wr_vecnames
 let loads = vector(3)

@@ -9,9 +9,6 @@ iload 0 load dc 10m
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 op
 let vout_v = v(vout)
 let fb_error_mv = (v(xdut.fb) - v(vref))*1000

@@ -10,9 +10,6 @@ xdut vin vout vref ibias 0 gilrest
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 tran 10n 20u
 meas tran isup avg i(vsup) from=10u to=20u
 meas tran vout_v avg v(vout) from=10u to=20u

@@ -10,9 +10,6 @@ iload 0 load dc 0 pwl(0 0 5u 0 5.1u 10m 45u 10m 45.1u 0)
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 tran 10n 85u
 meas tran vout_before_v avg v(vout) from=3u to=5u
 meas tran vout_loaded_v avg v(vout) from=43u to=45u

@@ -14,9 +14,6 @@ iload 0 load dc 2m pwl(0 2m 2u 2m 2.1u 10m 10u 10m 10.1u 2m 12u 2m 12.1u 10m 20u
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 tran 5n 20u
 meas tran vout_mean_v avg v(vout) from=0 to=20u
 meas tran vout_min_v min v(vout) from=0 to=20u

@@ -18,9 +18,6 @@ rpeer cfb_top 0 1e12
 
 .control
 set num_threads=1
-* A failed operating point falls back to a 400 us transient from a supply step. The ramped
-* variant leaves current sources at zero in this ngspice, so it is not used.
-optran 1 1 1 50n 400u 0
 
 * OPERATING POINT
 op

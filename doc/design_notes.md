@@ -40,7 +40,7 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **The ideal load pulled VOUT negative during stepping.** A 10 mA current sink holds VOUT below ground when the pass device is off, which made the operating point fail at ss_cold. The fixture's load fades below 0.1 V (tanh of VOUT over 50 mV) and is an ideal sink at 1.5 V.
 
-**Stepping still fails with the gate pull-up.** With the pull-up in place, gmin and source stepping fail in some benches and corners. A plain resistor of 10 MOhm or less in its place did the same in the three decks tried, and 30 MOhm did not. Where both were run, a transient from a supply step landed on the same VOUT as stepping (1.4952 V at tt in vin_share), so no second operating point has been seen. Every bench sets ngspice's fallback to a 400 us transient from a supply step. The ramped fallback is not used, because in this ngspice it leaves current sources at zero, which had put the 10 mA benches at no load. The cause in the pull-up is not found yet, and signoff notes each bench that used the fallback.
+**Stepping still fails with the gate pull-up.** With the pull-up in place, gmin and source stepping fail in some benches and corners. A plain resistor of 10 MOhm or less in its place did the same in the three decks tried, and 30 MOhm did not. Where both were run, a transient from a supply step landed on the same VOUT as stepping (1.4952 V at tt in vin_share), so no second operating point has been seen. The configuration's [spice] init sets ngspice's fallback, for every bench, to a 400 us transient from a supply step. The ramped fallback is not used, because in this ngspice it leaves current sources at zero, which had put the 10 mA benches at no load. The cause in the pull-up is not found yet, and signoff notes each bench that used the fallback.
 
 **itl options gave a bogus operating point.** Raising itl1 and itl6 in the open-loop benches let Newton stop on a solution with VOUT far from 1.5 V. They are not used.
 

@@ -4,7 +4,7 @@
 
 * VIN: ideal source, 50 mOhm, 1 nH bond
 vsup vsup_a 0 dc {vin_dc} ac {vin_ac} pwl(0 {ramp0*vin_dc} {t_ramp} {vin_dc})
-vripple vsup_b vsup_a dc {-rip_pp/2} pulse({-rip_pp/2} {rip_pp/2} {t_ramp} 250n 250n 0 500n)
+vripple vsup_b vsup_a dc 0 pwl(0 {-rip_pp/2} 250n {rip_pp/2} 500n {-rip_pp/2}) r=0
 rvin vsup_b vin_b 50m
 lvin vin_b vin 1n
 

@@ -279,11 +279,23 @@ def test_non_increasing_time(wave):
     refused_both(wave)
 
 
-def test_repeated_time(wave):
+def test_repeated_time_with_another_value(wave):
     lines = wave.read_text().splitlines()
-    lines[61] = lines[60]
+    time, _, _ = lines[60].split()
+    lines[61] = f" {time}  1.80000000e+00  1.23400000e+00 "
     wave.write_text("\n".join(lines) + "\n")
     refused_both(wave)
+
+
+def test_exact_repeated_rows_are_collapsed(wave):
+    before = figures(run(wave, *BAND))
+    lines = wave.read_text().splitlines()
+    lines[61:61] = [lines[60]] * 40
+    wave.write_text("\n".join(lines) + "\n")
+
+    assert figures(run(wave, *BAND)) == before
+    time, value = settle.read_column(wave, "v(vout)")
+    assert np.all(np.diff(time) > 0)
 
 
 def test_too_few_rows(tmp_path):

@@ -42,10 +42,16 @@ def read_wrdata(path):
                 raise WaveformError(f"{path}:{number}: cannot read {field!r} as a number")
         rows.append([float(field) for field in fields])
 
-    if len(rows) < MIN_ROWS:
-        raise WaveformError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} are needed")
-
+    # Gear integration writes some time points several times over, each copy equal to the last
     data = np.array(rows)
+    if len(data):
+        repeats = np.zeros(len(data), dtype=bool)
+        repeats[1:] = np.all(data[1:] == data[:-1], axis=1)
+        data = data[~repeats]
+
+    if len(data) < MIN_ROWS:
+        raise WaveformError(f"{path}: {len(data)} data rows, at least {MIN_ROWS} are needed")
+
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: value out of floating-point range")
     return names, data

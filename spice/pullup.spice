@@ -1,7 +1,21 @@
-* Gate pull-up holding the pass device off without bias
-.subckt pullup vin gate gnd
+* Gate pull-up released by bias-good
+.subckt pullup vin gate gnd pb
 
-* Two 20 um devices in series because the kit's models stop at L 20 um.
-XMpu1 mid gnd vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 1 uA
-XMpu2 gate gnd mid vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 1 % of A2's conductance
+* BIAS GOOD
+* good rises to VIN once two pb units carry more than the 800 kOhm load takes, which happens
+* between a quarter and a half of the nominal bias over corners. Below that the pull-up holds the
+* gate at VIN, so the pass device stays off while IBIAS is absent or late. An nfet of L 20 in
+* place of the resistors stalled the start-up transient's first time point at ss_cold.
+XMgood good pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ two pb units, 4 uA at full bias
+XRweak1 good weak1 gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm a segment
+XRweak2 weak1 weak2 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak3 weak2 weak3 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak4 weak3 weak4 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak5 weak4 weak5 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak6 weak5 weak6 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak7 weak6 weak7 gnd sky130_fd_pr__res_high_po w=0.35 l=100
+XRweak8 weak7 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=100
+
+* PULL-UP
+XMpull gate good vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of uA with good low, off with good near VIN
 .ends pullup

@@ -7,7 +7,7 @@ Gilrest chain gains and the gate pole with the main loop open, 10 mA
 * The loop stays closed at DC through vprobe. Stage gains are node ratios, which need no break.
 * The gate impedance with fb_amp held at AC ground is the igate run less the vprobe run scaled
 * to cancel the AC that igate leaves on fb_amp.
-xdut vin vout vref ibias 0 fb_div fb_amp gate gate gate gilrest_core
+xdut vin vout vref ibias 0 fb_div fb_amp gate gate gate gate an_out an_out gilrest_core
 vprobe fb_amp fb_div dc 0 ac 1
 igate 0 gate dc 0 ac 0
 iload 0 load dc 10m

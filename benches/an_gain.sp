@@ -8,13 +8,13 @@ rpark vout 0 1k
 * BIAS AND DEVICE UNDER TEST
 xbias vin 0 ibias nb pb pc bias
 viq vin vin_an 0
-xdut vin_an 0 nb pb an_in an_out an
+xdut vin_an 0 nb pb an_in an_out an_out an
 
 * The gate sits at its 10 mA level. C_FB's top plate is held at AC ground, which loads
 * an_out with all of C_FB, more than in the loop where the top plate moves with the input.
 vsig an_in 0 dc 0.75 ac 1
 vtop top 0 dc 0.75
-xcfb top an_out cfb
+xcfb top an_out 0 cfb
 cw_an_in an_in 0 5f
 cw_an_out an_out 0 10f
 

@@ -4,43 +4,16 @@ Gilrest A_N and C_FB local loop by Tian injection at an_in, 0, 1 and 10 mA
 .include $ROOT/benches/fixture.spice
 
 * PROBE
-* vprobe sets an_in - gate, iinj drives current into an_in.
-xdut vin vout vref ibias 0 fb fb gate an_in gate gilrest_core
-vprobe an_in gate dc 0 ac 1
-iinj 0 an_in dc 0 ac 0
+* an_in is A_N's side, the gate the returning side.
+xdut vin vout vref ibias 0 fb fb probe_ret probe_in probe_ret probe_ret an_out an_out gilrest_core
+vprobe probe_in probe_ret dc 0 ac 1
+iinj 0 probe_in dc 0 ac 0
 iload 0 load dc 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let loads = vector(3)
-let loads[0] = 0
-let loads[1] = 1m
-let loads[2] = 10m
-let case = 0
-foreach name 0ma 1ma 10ma
-  let load = loads[case]
-  alter iload dc = $&load
-
-* voltage injection
-  alter @vprobe[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 20 10k 10g
-  let tv = -v(gate)/v(an_in)
-  set voltage_run = $curplot
-
-* current injection
-  alter @vprobe[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 20 10k 10g
-  let iprobe = -i(vprobe)
-  let ti = -iprobe/(iprobe + 1)
-
-* The loop is positive, so its transmission is minus the return ratio.
-  let t = -({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-  wrdata loop_{$name}.txt t
-  let case = case + 1
-end
+set loop_start = 10k
+set loop_sign = -1
+.include $ROOT/benches/tian.inc
 .endc
 .end

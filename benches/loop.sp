@@ -4,42 +4,16 @@ Gilrest main loop gain by Tian injection at fb, 0, 1 and 10 mA
 .include $ROOT/benches/fixture.spice
 
 * PROBE
-* vprobe sets fb_amp - fb_div, iinj drives current into fb_amp.
-xdut vin vout vref ibias 0 fb_div fb_amp gate gate gate gilrest_core
-vprobe fb_amp fb_div dc 0 ac 1
-iinj 0 fb_amp dc 0 ac 0
+* fb_amp is the error amplifier's side, fb_div the divider's.
+xdut vin vout vref ibias 0 probe_ret probe_in gate gate gate gate an_out an_out gilrest_core
+vprobe probe_in probe_ret dc 0 ac 1
+iinj 0 probe_in dc 0 ac 0
 iload 0 load dc 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let loads = vector(3)
-let loads[0] = 0
-let loads[1] = 1m
-let loads[2] = 10m
-let case = 0
-foreach name 0ma 1ma 10ma
-  let load = loads[case]
-  alter iload dc = $&load
-
-* voltage injection
-  alter @vprobe[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 20 10 10g
-  let tv = -v(fb_div)/v(fb_amp)
-  set voltage_run = $curplot
-
-* current injection
-  alter @vprobe[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 20 10 10g
-  let iprobe = -i(vprobe)
-  let ti = -iprobe/(iprobe + 1)
-
-  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-  wrdata loop_{$name}.txt t
-  let case = case + 1
-end
+set loop_start = 10
+set loop_sign = 1
+.include $ROOT/benches/tian.inc
 .endc
 .end

@@ -4,7 +4,7 @@ Gilrest against its peer with C_FB disconnected, 10 mA
 .include $ROOT/benches/fixture.spice
 
 * The peer ties the top plate to ground, so A_N keeps its load and the gate loses C_FB.
-xdut vin vout vref ibias 0 fb fb gate gate cfb_top gilrest_core
+xdut vin vout vref ibias 0 fb fb gate gate cfb_top gate an_out an_out gilrest_core
 rjoin cfb_top gate 1m
 rpeer cfb_top 0 1e12
 iload 0 load dc 10m

@@ -7,7 +7,7 @@ Gilrest VIN share of eo, a1o and the gate with the main loop open, 10 mA
 * The loop stays closed at DC through vprobe, so the operating point is the regulated one. Each
 * open-loop figure is a weighted sum of runs with VIN, vprobe and igate driven in turn, with
 * weights that leave fb_amp without AC, as a break holding fb_amp at AC ground would.
-xdut vin vout vref ibias 0 fb_div fb_amp gate gate cfb_top gilrest_core
+xdut vin vout vref ibias 0 fb_div fb_amp gate gate cfb_top gate an_out an_out gilrest_core
 vprobe fb_amp fb_div dc 0 ac 0
 igate 0 gate dc 0 ac 0
 iload 0 load dc 10m

@@ -1,5 +1,5 @@
 * Cherry-Hooper stage A2 driving the pass gate
-.subckt a2 vin gnd in out nb pb
+.subckt a2 vin gnd in out nb pb rf
 
 * TRANSCONDUCTANCE STAGE
 XMgm x in gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ half of A1's diode, 6 to 11 uA
@@ -7,8 +7,13 @@ XMgm x in gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 
 XMx x pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=9.2 ps=9.2 $ two pb units, 4 uA
 
 * TRANSIMPEDANCE STAGE
-* The output conductance, about 1/RF, sets the gate pole near 2 to 3 MHz at 10 mA.
-XMp out x vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough to lift the gate to VIN - 0.4 V at no load, ff_hot
-XRf out x gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm
+* The output conductance is about the output devices' gm through the feedback loop, not 1/RF.
+* XRs degenerates them, which holds the gate pole near 2.5 MHz at every corner.
+XMp1 out x psrc vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units lift the gate to VIN - 0.43 V at no load, ff_hot
+XMp2 out x psrc vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp3 out x psrc vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp4 out x psrc vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRs vin psrc vin sky130_fd_pr__res_high_po_0p35 l=1.7 $ 2.7 kOhm with its end contacts
+XRf rf x gnd sky130_fd_pr__res_high_po_0p35 l=85 $ 86 kOhm, ten drawn segments of 8.5 um
 XMsink out nb gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=2.3 pd=6.6 ps=6.6 $ about 5.5 uA, L=2 for output resistance
 .ends a2

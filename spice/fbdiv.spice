@@ -2,9 +2,13 @@
 .subckt fbdiv vout fb gnd
 
 * DIVIDER
-XRtop vout fb gnd sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kOhm, beta 0.8 at 5 uA
-XRbot fb gnd gnd sky130_fd_pr__res_high_po w=0.35 l=240 $ 240 kOhm
+* Five equal segments, so the end resistance of each keeps beta at 0.8.
+XRtop vout fb gnd sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kOhm, 10 uA
+XRbot1 fb bot1 gnd sky130_fd_pr__res_high_po w=0.35 l=30
+XRbot2 bot1 bot2 gnd sky130_fd_pr__res_high_po w=0.35 l=30
+XRbot3 bot2 bot3 gnd sky130_fd_pr__res_high_po w=0.35 l=30
+XRbot4 bot3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=30
 
 * FEED-FORWARD
-XCff vout fb sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, zero near 1 MHz with XRtop
+XCff vout fb sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, zero near 2 MHz with XRtop
 .ends fbdiv

@@ -158,7 +158,7 @@ def test_two_pole_known_answer(tmp_path, folder):
     values = figures(run("main", source))
     assert set(values) == {f"{name}_{case}_{unit}" for case in CASES for name, unit in
                            (("pm", "deg"), ("fc", "hz"), ("gain_above_5m", "db"),
-                            ("xing", "1_hz"), ("xing", "1_pm_deg"))} | {f"crossings_{case}" for case in CASES}
+                            ("xing", "1_hz"), ("xing", "1_pm_deg"))} | {f"crossings_{case}" for case in CASES} | {"pm_deg"}
 
     for case, second in TWO_POLE.items():
         crossing = two_pole_crossing(1000, 1e3, second)
@@ -204,6 +204,7 @@ def test_least_margin_of_several_crossings(tmp_path, loop, worst):
 
     assert values["crossings_0ma"] == 3
     assert values["pm_0ma_deg"] == pytest.approx(min(margins), abs=0.5)
+    assert values["pm_deg"] == pytest.approx(min(margins), abs=0.5)
     assert values["fc_0ma_hz"] == pytest.approx(crossings[0], rel=0.02)
     for number, (crossing, margin) in enumerate(zip(crossings, margins), 1):
         assert values[f"xing_0ma_{number}_hz"] == pytest.approx(crossing, rel=0.02)
@@ -314,8 +315,26 @@ def test_positive_gain_and_phase_at_5mhz(tmp_path):
         assert values[f"gain_5m_{case}_db"] == pytest.approx(loop.gain_db(5e6), abs=0.1)
         assert values[f"phase_5m_{case}_deg"] == pytest.approx(wrap(loop.phase_deg(5e6)), abs=0.5)
     assert set(values) == {f"{name}_{case}_{unit}" for case in CASES for name, unit in
-                           (("pm", "deg"), ("gain_5m", "db"), ("phase_5m", "deg"))} \
-        | {f"crossings_{case}" for case in CASES} | {"pm_deg"}
+                           (("pm", "deg"), ("gain_5m", "db"), ("phase_5m", "deg"), ("peak", "db"))} \
+        | {f"crossings_{case}" for case in CASES} | {"pm_deg", "peak_db"}
+
+
+def peaked(peak_db):
+    # Band-pass loop below unity whose resonance at 2 MHz rises peak_db above its 0.1 plateau
+    damping = 10 ** (-(peak_db + 20) / 20)
+    return Loop(0.1, (100e6,), differentiators=(), sections=((2e6, 1.0, damping),))
+
+
+@pytest.mark.parametrize("order", [(-8, -14, -20), (-20, -14, -8)], ids=["worst_first", "worst_last"])
+def test_positive_peak_gain_is_the_largest_over_cases(tmp_path, order):
+    loops = {case: peaked(level) for case, level in zip(CASES, order)}
+    write_cases(tmp_path, loops, sweep(per_decade=400))
+    values = figures(run("positive", tmp_path))
+
+    for case, level in zip(CASES, order):
+        assert values[f"crossings_{case}"] == 0
+        assert values[f"peak_{case}_db"] == pytest.approx(level, abs=0.3)
+    assert values["peak_db"] == pytest.approx(-8, abs=0.3)
 
 
 def test_positive_unity_at_sweep_edge_is_refused(tmp_path):

@@ -54,7 +54,9 @@ def run(tmp_path, bench, sign):
     deck = "\n".join(["known loop", known_loop(driven, driving, sign), probe, inject, control, ".end", ""])
     (tmp_path / "known.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    environment = {**os.environ, "ROOT": ROOT}
+    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True, timeout=60)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise AssertionError(result.stdout + result.stderr)
     rows = np.loadtxt(tmp_path / "loop_10ma.txt", skiprows=1)

@@ -117,6 +117,7 @@ def positive_margin(case, path, frequency, ratio):
     return [
         (f"pm_{case}_deg", min(margins, default=180.0)),
         (f"crossings_{case}", len(crossings)),
+        (f"peak_{case}_db", float(np.max(gain_db))),
         (f"gain_5m_{case}_db", at_frequency(path, frequency, gain_db, PROBE_HZ)),
         (f"phase_5m_{case}_deg", wrap(at_frequency(path, frequency, phase_deg, PROBE_HZ))),
     ]
@@ -130,8 +131,9 @@ def measure(mode, folder):
     for case, (path, frequency, ratio) in read_cases(folder).items():
         figures += margin(case, path, frequency, ratio)
 
+    figures.append(("pm_deg", min(number for name, number in figures if name.startswith("pm_"))))
     if mode == "positive":
-        figures.append(("pm_deg", min(number for name, number in figures if name.startswith("pm_"))))
+        figures.append(("peak_db", max(number for name, number in figures if name.startswith("peak_"))))
     return figures
 
 

@@ -6,9 +6,13 @@ JOBS ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables tables-all sim signoff test pending clean
+.PHONY: all deps tables tables-all layouts pictures sim signoff crossings test pending clean
 
-all: tables signoff
+DRAWN := an cfb a2 pass
+LAYOUTS := $(foreach block,$(DRAWN),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: tables layouts signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -20,17 +24,37 @@ tables:
 tables-all:
 	$(PYTHON) tools/gmid.py -j $(JOBS) --all-corners
 
+# DRAWN BLOCKS
+# Each script places the kit's generated devices, draws its wires and writes build/layout/BLOCK.gds.
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# The layout pictures in doc/img are made here and committed. KLayout's Python module renders them.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+pictures: layouts
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUTS) --out doc/img
+
 # ONE BENCH AT ONE CORNER
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
 # Every configuration runs whole. SIGNOFF OPEN passes while its misses are on the pending list.
-signoff: tables
+signoff: tables layouts
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# Outside CI: the block benches at the crossings of the specification's ranges. The table it
+# leaves in build/signoff/gilrest-crossings/spec is recorded in doc/crossings.md.
+crossings: layouts
+	signoff run crossings/crossings.toml -v
 
 test:
 	$(PYTHON) -m pytest -q tests

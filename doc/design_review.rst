@@ -24,8 +24,8 @@ plan, also without simulation.
      - blocking
      - Gate pole budgeted at 1.5 to 3 MHz at 10 mA, with the 10 mA crossing
        below half of it.
-     - ``peer`` (psr_peer_5m, 8.4 dB at tt), ``a2_gate`` (row gate_pole,
-       2.83 to 3.27 MHz, missed at ss_cold and pending), ``loop``
+     - ``peer`` (psr_peer_5m), ``a2_gate`` (row gate_pole, met since A2's
+       output units are degenerated), ``loop``
    * - R2
      - tt, 10 mA. C_GD of pfet_01v8 is a small share of the gate capacitance,
        so a C_FB sized for the least C_GD + C_P cancels only about 80 % at tt.
@@ -34,9 +34,9 @@ plan, also without simulation.
        at the corner with the highest A_VN. A_N spread within 5 %, pass gm/gds
        at least 16. No capacitor is added at the gate, since it would only
        help the peer.
-     - ``pass_dev`` (row pass_gm_gds, 23.5), ``an_gain`` (row an_gain,
-       2.81 to 2.82), ``vin_share`` (rows cancellation, 0.94 at tt, and
-       cancellation_bound, 1.09 at ss_cold, pending), ``peer``
+     - ``pass_dev`` (row pass_gm_gds), ``an_gain`` (row an_gain),
+       ``vin_share`` (rows cancellation and cancellation_bound, see R24),
+       ``peer``
    * - R3
      - ff_hot, 10 mA. The stage gain ranges allow 42 to 64 dB in the chain, so
        the loop can cross again at 60 to 230 MHz with an unbounded margin.
@@ -44,7 +44,7 @@ plan, also without simulation.
      - One chain budget of 36 to 40 dB. The margin is the least over every
        unity crossing up to 10 GHz.
      - ``loop`` (every crossing, gain above 5 MHz), ``a2_gate`` (row
-       chain_gain, 35.9 to 43.4 dB, pending)
+       chain_gain, pending)
    * - R4
      - Every corner. An A_N that inverts gives +C_FB(1 + 3), tracks less
        ripple than the peer, and a loop bench would still show 180 degrees.
@@ -72,10 +72,8 @@ plan, also without simulation.
      - ff_hot, IBIAS absent or late. The gate holds only a capacitive share of
        VIN and VOUT climbs toward VIN.
      - minor
-     - A pull-up below 1 uA from VIN to the gate.
-     - ``ibias_absent`` at ff_hot. IBIAS 20 us late is met (VOUT peak
-       1.506 V). IBIAS at 0 is missed (VOUT settles at 1.95 V) and stands in
-       the pending list.
+     - A pull-up from VIN to the gate, released by bias-good (R19).
+     - ``ibias_absent``, see R19
    * - R8
      - ff_hot and ss_cold. A 40 mVpp triangle centred on the corner VIN leaves
        1.75 to 1.95 V.
@@ -139,9 +137,113 @@ plan, also without simulation.
      - ``vin_share`` (row a2_share_5m, 0.028 at tt; row gate_share, worst
        0.066)
 
-The figures in the last column come from one run of
-``signoff run signoff/gilrest.toml`` on the schematic netlists at tt, ss_cold
-and ff_hot. Nothing is extracted yet. The ``ibias_absent`` bench of R7 is run on its own
-(``make sim BENCH=ibias_absent CORNER=ff_hot``), since no row judges it. The
+   * - R17
+     - Replay at every corner. The fixture's PULSE with zero width rose for
+       250 ns, held and dropped 40 mV in one step, an ideal edge that set the
+       replay's peak deviation.
+     - serious
+     - The ripple is a repeating PWL triangle, 2 MHz and 40 mVpp. Its
+       waveform was checked once (1.780 to 1.820 V at 1.8 V).
+     - ``regulate`` (rows regulate and regulate_peak)
+   * - R18
+     - ss_cold, load step. Trapezoidal integration rang at the time step
+       after the 100 ns edges and counted 7.5 mV of undershoot where gear
+       gave 4.7 mV.
+     - minor
+     - Every simulation of the models configuration uses gear.
+     - ``load_step``, ``regulate``, ``startup``, ``iq``, ``ibias_absent``
+   * - R19
+     - ff_hot, no load, IBIAS at 0. A2's sink outpulled the fixed pull-up
+       and VOUT settled at 1.95 V.
+     - serious
+     - The pull-up is released by bias-good. Absent and late IBIAS now leave
+       VOUT at or below 1.507 V. IBIAS held at 0.6 to 1.2 uA through
+       start-up still overshoots to 1.572 V, and stays pending after three
+       attempts.
+     - ``ibias_absent`` (row ibias_safe, pending)
+   * - R20
+     - Every corner. A2's shunt-resistor loop and A_N's follower loop are
+       feedback amplifiers with no stability shown.
+     - serious
+     - A2's feedback resistor and A_N's follower gate reach the core's ports,
+       so each loop can be broken. A2's loop is measured in the regulator at
+       0, 1 and 10 mA, A_N's on A_N with all of C_FB on its output.
+     - ``a2_loop`` (row a2_loop_pm), ``an_loop`` (row an_loop_pm)
+   * - R21
+     - Every corner. With no unity crossing the local-loop bench printed
+       180 degrees, which says nothing about how close the positive loop is
+       to one.
+     - minor
+     - The bench prints the positive loop's peak \|T\| over the sweep, held
+       at -6 dB or less.
+     - ``anloop`` (row anloop_peak)
+   * - R22
+     - Whole-circuit benches. Their operating points converge only through
+       ngspice's transient fallback, which could leave a node unsettled.
+     - minor
+     - A .nodeset on VOUT did not remove the fallback. Every figure of the
+       models configuration was compared with a run whose fallback is ten
+       times longer, at every corner (design notes).
+     - the two runs' values.csv
+   * - R23
+     - ss_cold. The pass gm/gds row said VSD 0.3 V while the bench holds VOUT
+       at 1.5 V, so the 1.75 V corner sees 0.25 V.
+     - minor
+     - The row's text states VSD as VIN - 1.5 V.
+     - ``pass_dev`` (row pass_gm_gds)
+   * - R24
+     - ss_cold, 1.95 V, 10 mA. With the split C_FB sized for 1.0 at tt, the
+       cancellation reached 1.33, beyond the specification's bound of
+       0.55(C_GD + C_P) at A_N's gain. The pass device's C_GD falls 13 to
+       20 % from 1.8 to 1.95 V, so no fixed C_FB keeps 0.9 to 1.
+     - serious
+     - C_FB is sized so the worst case stays at or below one (0.97). The 0.9
+       floor is missed (0.71 at ff_hot, 1.8 V) and pending.
+     - ``vin_share`` at 1.8 and 1.95 V (rows cancellation, pending, and
+       cancellation_bound), ``peer``
+   * - R25
+     - The cancellation's worst cases (ss_cold at 1.95 V, ff_hot at 1.8 V)
+       are outside each corner's own VIN.
+     - serious
+     - The cancellation rows run at 1.8 and 1.95 V at every corner, as the
+       PSR row already does.
+     - ``vin_share``, ``psr``
+   * - R26
+     - ss_cold to ff_hot. The bias-good releases at 0.5 to 0.9 uA of IBIAS,
+       not near 60 % of the bias as first written.
+     - minor
+     - The comment states the measured range. Weak IBIAS stays pending under
+       R19.
+     - ``ibias_absent``
+   * - R27
+     - res_high_po_0p35 is res_high_po at w 0.35, so the labels of A2's
+       resistors and the bias strings were off by up to 17 %.
+     - minor
+     - Labels corrected. A2's feedback resistor is 86 kOhm as drawn.
+     - ``a2_gate``, ``a2_drawn``
+   * - R28
+     - The drawn pass array reads 0.38 pF of C_GD against the schematic's
+       0.27 pF, because its straps lie over the gate fingers. The
+       cancellation fell from 1.0 to 0.64 at tt.
+     - serious
+     - C_FB's MOS part grew from l 4.5 to l 5.6, sized on the extracted
+       array.
+     - ``vin_share`` on the extracted path
+   * - R29
+     - tt, 20 mismatch samples. The gain over the peer at 5 MHz ran from
+       -15 to 25 dB, because the residual tracking error is the conductive
+       part through A2, which offsets move.
+     - serious
+     - None yet. The row keeps the samples and stands pending.
+     - ``peer`` (row peer_gain_mismatch, pending)
+
+R17 to R23 came from a review of the first cut. R24 to R27 came from a fresh
+reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,
+10 uA divider) by a reader who had only the specification and the plan. R28
+and R29 came from the runs themselves.
+
+The figures of R1 to R16 come from the first cut's run. The figures of R17
+onward come from ``signoff run signoff/gilrest.toml`` with A_N, C_FB, A2 and
+the pass array extracted from their layouts, at tt, ss_cold and ff_hot. The
 planted fault of R4 and the C_FF comparison of R14 are not run yet and stand
 in the pending list.

@@ -26,15 +26,39 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **C_FB cancelled only 0.61 of the gate capacitance.** The VIN-share bench switched the gate forcing with a resistor, and the operating point that the solver found after the switch had VOUT at 0.71 V. Forcing and C_FB joints were moved to switched capacitors and then to superposition (below). The true cancellation with the 0.18 pF draft was 1.03, and C_FB is now 0.16 pF, 0.94 at tt.
 
-**Over-cancellation at ss_cold.** The MIM capacitance is high at ss_cold while the gate capacitance barely moves, so cancellation spreads from 0.85 (ff_hot) to 1.09 (ss_cold). No single C_FB meets at least 0.9 at tt and at most 1 everywhere. This stays pending until C_FB tracks C_GD, for example by a MOS capacitor share, or A_N's gain tracks the MIM corner.
+**Over-cancellation at ss_cold.** The MIM capacitance is high at ss_cold while the gate capacitance barely moves, so cancellation spread from 0.85 (ff_hot) to 1.09 (ss_cold) with the 0.16 pF MIM alone. C_FB is now a 24 um MIM in series with an inversion-mode nfet capacitor (w 8, l 6, gate on an_out near 1 V, channel on a node held at 0 V through 2 MOhm). The MOS part sets three quarters of the series value, so C_FB moves about 3 % over corners where the MIM alone moved 12 %. At each corner's own VIN the cancellation then spread only 4 % (l 4.5, schematic pass device).
+
+**Cancellation moves with VIN.** The split C_FB did not close the 0.9 to 1 window, because the pass device's C_GD falls 13 to 20 % from VIN 1.8 to 1.95 V. At ss_cold and 1.75 V the gate sits near 0.55 V, so the pass device is at the edge of triode and its channel adds to C_GD. With C_FB sized so that the worst case (ss_cold, 1.95 V) stays at or below one, the other corners sit between 0.74 and 0.96. The floor of 0.9 stays pending with three recorded attempts: the 0.16 pF MIM (0.93 to 1.15 at each corner's VIN, schematic), the split C_FB with l 4.5 (0.89 to 1.33 over corners and VIN, schematic), and the split C_FB with l 6 against the drawn pass array (0.74 to 0.96). Holding it would need C_FB or A_N's gain to follow the pass device's VSD, or a pass device that stays saturated at 1.75 V.
+
+**The drawn pass array added 40 % to C_GD.** Its source and drain straps lie over the gate fingers and straps, and extraction reads C_GD of 0.38 pF against the schematic's 0.27 pF at tt, with 39 fF more to the substrate. The cancellation fell from about 1.0 to 0.64 at tt. The MOS part of C_FB went from l 4.5 to l 6 to make this up.
 
 **A_N's bias resistors used res_xhigh_po.** ngspice drops that resistor's temperature coefficient and can find false operating points with it. The 1 MOhm of input bias is now ten res_high_po segments, and the coupling capacitor grew to 1.5 pF to keep the high-pass corner near 110 kHz.
 
-**The pull-up does not hold the pass device off without IBIAS.** With the IBIAS source at 0, the fixture's 20 MOhm still feeds about 90 nA into the bias diode, and at tt A2's sink (0.20 uA) with the feedback resistor's current (0.14 uA) outpulls the pull-up's 0.27 uA. The gate settles at 1.27 V and VOUT at 1.95 V at ff_hot (operating point in bench ibias_absent); the 200 us transient shows VOUT only at 0.13 V, because the bias lines charge through the 20 MOhm. A stronger pull-up would break the "under 1 uA" budget at 10 mA, so the fix (a bias-good detector that releases A2's sink, or a pull-up that fades as the bias comes up) is left for the next issue and the case is pending.
+**The pull-up did not hold the pass device off without IBIAS.** With the IBIAS source at 0, the fixture's 20 MOhm still feeds about 90 nA into the bias diode, and A2's sink with the feedback resistor's current outpulled the fixed 0.27 uA pull-up, so VOUT settled at 1.95 V at ff_hot. The pull-up is now released by bias-good: two pb units pull a node good up against 800 kOhm, and a w 2 pfet from VIN holds the gate at VIN until good rises. IBIAS absent through the ramp, or 20 us late, now leaves VOUT at or below 1.507 V at every corner (bench ibias_absent).
 
-**Quiescent current is 113 uA against the 80 uA stretch row.** A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
+**An nfet of L 20 stalled the first time point.** The first bias-good used two nfets of L 20 as the weak sink. At ss_cold the start-up transient stopped at its first time point with trap and with gear alike, and nfets of L 8 did not. The sink is res_high_po.
+
+**IBIAS weak through start-up still overshoots.** With IBIAS held at 0.6 to 1.2 uA the pull-up is released, the starved loop charges the 1 uF slowly with the error amplifier saturated for tens of microseconds, and it recovers too slowly when VOUT arrives. With no load only the divider discharges the 1 uF, so the overshoot stays. Three attempts are recorded under ibias_safe: the L 20 nfet sink (stalled at ss_cold), two pb units against 800 kOhm (worst 1.519, 1.545 and 1.564 V at ss_cold, tt and ff_hot), and one pb unit against 1.2 MOhm for a sharper, later release (1.514, 1.531 and 1.546 V). The second is kept, since its good node sits within 0.1 V of VIN at full bias at every corner. A fix needs an inrush limit or a start-up clamp on the error amplifier's output.
+
+**The gate pole sat above 3 MHz at ss_cold.** A2's output conductance is the output devices' gm through the feedback loop, so a longer feedback resistor did nothing (125 kOhm: 2.95 to 3.35 MHz, with 2.2 dB more chain gain). A source resistor on the output devices does: 3 kOhm gave 2.16 to 2.24 MHz but cost A2 the headroom to reach the no-load gate level at ff_hot (VOUT 1.526 V at 1.75 V). With 2.7 kOhm, four output units in place of three and the divider at 10 uA, the gate pole is 2.4 to 2.6 MHz, and with no load at ff_hot and VIN 1.75 V VOUT is 1.510 V (+0.64 %, the dc bench with its load set to zero, run once by `signoff sim` with the extracted path), inside the accuracy row's window.
+
+**The divider's ratio was off by 0.5 %.** res_high_po has end resistance, so 60 and 240 kOhm drawn as one device each did not give 0.8. Both arms are now built from one 30 kOhm segment, four below and one above.
+
+**The chain gain spreads 7.5 dB.** The error amplifier's gain is set by a res_high_po resistor and gm, and both rise at ss_cold and fall at ff_hot, as do A2's. Three attempts are recorded under chain_gain: 300 kOhm across the mirror output (35.9 to 43.4 dB, the first cut), a 125 kOhm feedback resistor in A2 (38.3 to 45.6 dB), and A2's source degeneration (35.7 to 43.1 dB). A gain set by a ratio of like devices would track, but the diode load it needs is 6 % of the mirror diode, below the minimum width at that length. Every main-loop margin stays above 60 degrees.
+
+**Mismatch moves the gain over the peer from 0 to 19 dB.** At tt the gate's residual tracking error at 5 MHz is mostly the conductive part through A2, which the cancellation cannot touch. Offsets in the error amplifier, A1 and A2 move that part, so in 20 fixed-seed samples on the schematic path the gain over the peer ran from 0.03 to 19.2 dB, 7 of them under 6 dB (with the extracted path, -15.3 to 25.2 dB, 9 under 6), while PSR at 5 MHz stayed between -75 and -92 dB. The row peer_gain_mismatch keeps this and stands in the pending list.
+
+**Quiescent current is 120 uA at tt against the 80 uA stretch row** (113 uA before bias-good and the 10 uA divider). A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
 
 ## Benches and operating points
+
+**The replay's VIN was a sawtooth.** PULSE with zero width and a period of rise plus fall rose for 250 ns, held and then dropped 40 mV in one step, an ideal edge that set the replay's peak deviation. The fixture now writes the ripple as a repeating PWL triangle. Its waveform was checked once: 1.780 to 1.820 V at VIN 1.8 V, crossing 1.81 V at 688 and 812 ns in the second period, as a 2 MHz triangle does.
+
+**Trapezoidal ringing after fast edges.** After the load step's and the ripple's edges trap rang at the time step, which moved the undershoot at ss_cold from 4.7 mV (gear) to 7.5 mV (trap). Every simulation of the models configuration now uses gear.
+
+**alterparam did not reach the IBIAS source's PWL.** In the IBIAS bench, alterparam and reset changed the source's DC value but not its PWL, so a transient that was meant to run without bias ran with it. The bench alters the PWL vector directly.
+
+**A2's and A_N's inner loops had no stability shown.** A2's feedback resistor and A_N's follower gate now reach the core's ports (a2_rf, an_fb), which gilrest joins to the gate and to an_out, so a bench can break each loop. A2's loop is measured inside the regulator at 0, 1 and 10 mA. A_N's follower loop is measured on A_N alone with all of C_FB on its output, because inside the regulator the break also carries the positive A_N and C_FB loop, whose phase passes 180 degrees while |T| is still above one. The four Tian benches share one control fragment, benches/tian.inc.
 
 **Open-loop benches landed off the regulated solution.** With the loop opened by a 1 MH inductor and 1 F capacitor, ngspice's gmin and source stepping failed, and its fallback transient (10 us by default) cannot move a 1 F node, so VOUT sat at 0.7 to 1.6 V. The open-loop benches (vin_share, a2_gate) now keep the loop closed through a 0 V probe and open it by superposition of runs with VIN, the probe and a gate current driven in turn. A known-answer test of the VIN-share algebra is in tests/test_vin_share.py.
 

@@ -181,10 +181,12 @@ plan, also without simulation.
      - Whole-circuit benches. Their operating points converge only through
        ngspice's transient fallback, which could leave a node unsettled.
      - minor
-     - A .nodeset on VOUT did not remove the fallback. Every figure of the
-       models configuration was compared with a run whose fallback is ten
-       times longer, at every corner (design notes).
-     - the two runs' values.csv
+     - A .nodeset on VOUT did not remove the fallback. The models
+       configuration ran again with a fallback five times longer (2000 us).
+       In 137 of 138 simulation folders, every corner and sample, the 819
+       printed figures agreed to 5e-7 of their value. One dc sample at
+       ss_cold did not finish in 30 minutes with the longer fallback.
+     - models run and its 2000 us copy, 2026-12-25 (design notes)
    * - R23
      - ss_cold. The pass gm/gds row said VSD 0.3 V while the bench holds VOUT
        at 1.5 V, so the 1.75 V corner sees 0.25 V.
@@ -231,7 +233,7 @@ plan, also without simulation.
      - ``vin_share`` on the extracted path
    * - R29
      - tt, 20 mismatch samples. The gain over the peer at 5 MHz ran from
-       -15 to 25 dB, because the residual tracking error is the conductive
+       -14 to 27 dB, because the residual tracking error is the conductive
        part through A2, which offsets move.
      - serious
      - None yet. The row keeps the samples and stands pending.

@@ -1,8 +1,8 @@
 # Gilrest
 
-Gilrest is a 1.5 V low-dropout regulator IP on SKY130 for the pixel-readout and column-ADC supply of an image sensor. It runs from a DC-DC converter at 1.75 to 1.95 V, delivers up to 10 mA into a 1 uF off-chip capacitor, and rejects the converter's ripple from 1 to 10 MHz on about 110 uA of quiescent current. A usual LDO loses rejection above its error amplifier's pole, because the pass gate follows only part of the ripple. Gilrest adds a negative capacitance at the pass gate: a non-inverting amplifier A_N (gain about +2.8) drives a MIM capacitor C_FB whose top plate is on the gate, which cancels most of the gate-drain and parasitic capacitance that holds the gate back.
+Gilrest is a 1.5 V low-dropout regulator IP on SKY130 for the pixel-readout and column-ADC supply of an image sensor. It runs from a DC-DC converter at 1.75 to 1.95 V, delivers up to 10 mA into a 1 uF off-chip capacitor, and rejects the converter's ripple from 1 to 10 MHz on 120 uA of quiescent current (tt). A usual LDO loses rejection above its error amplifier's pole, because the pass gate follows only part of the ripple. Gilrest adds a negative capacitance at the pass gate: a non-inverting amplifier A_N (gain about +2.8) drives C_FB, whose top plate is on the gate, and so cancels most of the gate-drain and parasitic capacitance that holds the gate back.
 
-This is the first cut. Every block is transistor-level SPICE on the 1.8 V devices of the kit, and nothing is drawn yet.
+Every block is transistor-level SPICE on the 1.8 V devices of the kit. The negative-capacitance path (A_N, C_FB, A2 and the pass array) is drawn in Magic from the scripts in layout/ and is simulated from its extracted netlist in every whole-circuit bench; the bias, the error amplifier (OTA), A1, the gate pull-up and the feedback divider are simulated from their schematics. The IP has no digital logic. The behavioural model and the planted circuit faults are not built yet (see the pending list).
 
 ## Block diagram
 
@@ -11,16 +11,21 @@ This is the first cut. Every block is transistor-level SPICE on the 1.8 V device
         +-----+       +-----+      +-----+            +--------+
 VREF -->|+    |       |     |      |     |    gate    |  pass  |
         | OTA |--eo-->| A1  |-a1o->| A2  |-----+----->|  PMOS  |--+--> VOUT
-  fb -->|-    |       | inv |      | non |     |      +--------+  |
-        +-----+       +-----+      +-----+     |                  |
+  fb -->|-    |       | inv |      | non |     |      |300 x 10|  |
+        +-----+       +-----+      +-----+     |      +--------+  |
            ^                                   +--> A_N (+2.8)    |
            |                                          |           |
-           |                          gate <--||------+ an_out    |
-           |                                 C_FB 0.16 pF         |
-           +------------ fb <---- divider 60k/240k with C_FF <----+
+           |                          gate <--||--||--+ an_out    |
+           |                             MIM 1.2 pF in series     |
+           |                             with a 0.35 pF MOS cap   |
+           |                             (C_FB, about 0.27 pF)    |
+           +------------ fb <---- divider 30k/120k with C_FF <----+
+                                  (10 uA, C_FF 2.6 pF)
 IBIAS --> bias: mirrors with RC filters --> every block
-gate pull-up (under 1 uA) holds the pass device off with no bias
+gate pull-up, released by bias-good: holds the pass device off while IBIAS is absent
 ```
+
+Drawn and extracted: A_N, C_FB, A2, pass. Schematic: bias, OTA, A1, pull-up, divider.
 
 | port | direction | range |
 |---|---|---|
@@ -32,59 +37,80 @@ gate pull-up (under 1 uA) holds the pass device off with no bias
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/gilrest.toml` (the command CI runs) on the schematic netlists, at tt (1.8 V, 27 C), ss_cold (1.75 V, -40 C) and ff_hot (1.95 V, 85 C). Nothing is extracted yet and the model is not built, so no figure comes from a layout or the model. The worst value over the corners that a row covers is given.
+All figures below come from one run, `signoff run signoff/gilrest.toml -j 3 -v` on 2026-12-25 at commit 34e509b (the command that CI runs, at the three locked corners: tt at 1.8 V and 27 C, ss_cold at 1.75 V and -40 C, ff_hot at 1.95 V and 85 C). It ended SIGNOFF OPEN. The worst value over the corners that a row covers is given. No figure comes from the model, which is not built yet.
 
-| figure | limit | result | bench | corners |
+Where a figure comes from: **extracted** means the drawn path (A_N, C_FB, A2 and the pass array) is simulated from its extracted layout and the other blocks from their schematics, which is every whole-circuit bench; **extracted block** means the bench holds only drawn blocks; **schematic** means the bench holds a block that is not drawn.
+
+| figure | limit | result | bench | corners | from |
+|---|---|---|---|---|---|
+| worst PSR, 1 to 10 MHz, 10 mA | at most -40 dB | -60.4 dB | psr | all, VIN 1.8 and 1.95 V | extracted |
+| PSR gain over the peer at 5 MHz | at least 6 dB | 6.6 dB | peer | tt | extracted |
+| PSR at 10 MHz (stretch) | at most -55 dB | -68.4 dB | psr | all | extracted |
+| main-loop phase margin, 0 / 1 / 10 mA | at least 45 deg | 90.0 / 87.6 / 66.1 deg | loop | all | extracted |
+| A_N local-loop margin | at least 45 deg | no unity crossing; peak loop gain -12.4 dB | anloop | all | extracted |
+| start-up to within 1 % | at most 50 us | 32.8 us | startup | all | extracted |
+| undershoot, 0 to 10 mA step | at most 40 mV | 18.3 mV | load_step | all | extracted |
+| mean VOUT through the replay | 1.485 to 1.515 V | 1.4901 to 1.4941 V | regulate | all | extracted |
+| peak deviation through the replay | at most 40 mV | 8.7 mV | regulate | tt | extracted |
+| VOUT with mismatch, untrimmed, VIN 1.75 V | 1.4625 to 1.5375 V | 1.4648 to 1.5018 V | dc, 20 samples | all | extracted |
+| quiescent current | at most 150 uA | 120.0 uA | iq | tt | extracted |
+| quiescent current (stretch) | at most 80 uA | 120.0 uA, missed | iq | tt | extracted |
+| model PSR against the transistors | at most 3 dB | not built | model | tt | none |
+
+The project's own rows hold the block budgets of the architecture, the design review's fixes and the fault cases. Five of them are missed and stand in the pending list with their figures.
+
+| budget | limit | result over the corners | bench | from |
 |---|---|---|---|---|
-| worst PSR, 1 to 10 MHz, 10 mA | at most -40 dB | -64.3 dB | psr | all, VIN 1.8 and 1.95 V |
-| PSR gain over the peer at 5 MHz | at least 6 dB | 8.4 dB | peer | tt |
-| PSR at 10 MHz (stretch) | at most -55 dB | -71.7 dB | psr | all |
-| main-loop phase margin, 0 / 1 / 10 mA | at least 45 deg | 90.1 / 89.5 / 70.3 deg | loop | all |
-| A_N local-loop margin | at least 45 deg | no unity crossing (loop gain -16 dB or less at 5 MHz) | anloop | all |
-| start-up to within 1 % | at most 50 us | 30.1 us | startup | all |
-| undershoot, 0 to 10 mA step | at most 40 mV | 16.8 mV | load_step | all |
-| mean VOUT through the replay | 1.485 to 1.515 V | 1.4934 V | regulate | all |
-| peak deviation through the replay | at most 40 mV | 6.9 mV | regulate | tt |
-| VOUT with mismatch, untrimmed, VIN 1.75 V | 1.4625 to 1.5375 V | 1.4672 to 1.5025 V | dc, 20 samples | all |
-| quiescent current | at most 150 uA | 112.9 uA | iq | tt |
-| quiescent current (stretch) | at most 80 uA | 112.9 uA, missed | iq | tt |
-| model PSR against the transistors | at most 3 dB | not built | model | tt |
+| VIN ripple on a mirrored bias current, 1 to 10 MHz | at most 1 %/V | 0.39 %/V at ff_hot | bias_ripple | schematic |
+| gate pole, 10 mA | 1.5 to 3 MHz | 2.34 to 2.44 MHz | a2_gate | extracted |
+| chain gain fb_amp to gate | 36 to 40 dB | 35.0 to 42.5 dB, missed at ff_hot and ss_cold | a2_gate | extracted |
+| pass gm/gds at 10 mA, VSD = VIN - 1.5 V | at least 16 | 23.5 | pass_dev | extracted block |
+| pass current, gate at 0.1 V | at least 70 mA | 97 mA at ss_cold | pass_dev | extracted block |
+| A_N signed gain at 5 MHz | +2.6 to +3.2 | +2.76 to +2.77 | an_gain | extracted (bias from schematic) |
+| VIN to an_out, an_in at AC ground, 1 to 10 MHz | at most 0.1 | 0.015 | an_gain | extracted (bias from schematic) |
+| A2 shunt-feedback loop margin, 0 / 1 / 10 mA | at least 45 deg | 81.8 deg | a2_loop | extracted |
+| A_N follower loop margin, all of C_FB on its output | at least 45 deg | 59.2 deg | an_loop | extracted (bias from schematic) |
+| A_N positive loop, peak \|T\| over the sweep | at most -6 dB | -12.4 dB | anloop | extracted |
+| gate error \|1 - gate/VIN\|, loop open, 0.1 to 10 MHz | at most 0.5 | 0.040 | vin_share | extracted |
+| conductive gate error through A2 at 5 MHz | at most 0.05 at tt | 0.017 | vin_share | extracted |
+| C_FB cancellation at 5 MHz, VIN 1.8 and 1.95 V | 0.9 to 1 | 0.71 (ff_hot, 1.8 V) to 0.97 (ss_cold, 1.95 V), missed below 0.9 at five of six points | vin_share | extracted |
+| PSR gain over the peer at 5 MHz, every corner, VIN 1.8 V | at least 6 dB | 5.1 (ff_hot) to 8.9 dB (ss_cold), missed at ff_hot | peer | extracted |
+| the same with mismatch, 20 fixed-seed samples at tt | at least 6 dB | -14.4 to 27.0 dB, 10 samples under 6 | peer | extracted |
+| VOUT with IBIAS absent, weak or late, no load | at most 1.515 V | 1.511 (ss_cold) to 1.572 V (ff_hot), missed at tt and ff_hot | ibias_absent | extracted |
 
-The project's own rows hold the block budgets of the architecture and the design review. Three of them are missed at a corner and stand in the pending list.
+Each drawn block has its own analog configuration, which runs Magic's DRC, Netgen's LVS and extraction on its layout and judges one row on the extracted netlist at tt, ss_cold and ff_hot:
 
-| budget | limit | result over the corners | bench |
+| configuration | block | row on the extracted block | planted layout fault |
 |---|---|---|---|
-| VIN ripple on a mirrored bias current, 1 to 10 MHz | at most 1 %/V | 0.39 %/V at ff_hot | bias_ripple |
-| gate pole, 10 mA | 1.5 to 3 MHz | 2.83 to 3.27 MHz, missed at ss_cold | a2_gate |
-| chain gain fb_amp to gate | 36 to 40 dB | 35.9 to 43.4 dB, missed at ss_cold and ff_hot | a2_gate |
-| pass gm/gds at 10 mA | at least 16 | 23.5 | pass_dev |
-| pass current, gate at 0.1 V | at least 70 mA | 97 mA at ss_cold | pass_dev |
-| A_N signed gain at 5 MHz | +2.6 to +3.2 | +2.81 to +2.82 | an_gain |
-| VIN to an_out, an_in at AC ground, 1 to 10 MHz | at most 0.1 | 0.015 | an_gain |
-| gate error \|1 - gate/VIN\|, loop open, 0.1 to 10 MHz | at most 0.5 | 0.066 | vin_share |
-| conductive gate error through A2 at 5 MHz | at most 0.05 at tt | 0.028 | vin_share |
-| C_FB cancellation at 5 MHz | at least 0.9 at tt, at most 1 everywhere | 0.94 at tt, 1.09 at ss_cold (missed), 0.85 at ff_hot | vin_share |
+| signoff/an.toml | A_N, unit devices interleaved with dummies | signed gain at 5 MHz into C_FB, 2.6 to 3.2 | none |
+| signoff/cfb.toml | C_FB, MIM top plate on the gate, MOS capacitor on an_out | series capacitance at 5 MHz, 220 to 292 fF | C_FB's plates swapped, caught by LVS |
+| signoff/a2.toml | A2 | output pole into a 4 pF stand-in for the gate, 1.5 to 3 MHz | none |
+| signoff/pass.toml | pass array, four rows of 75 fingers of 10 um, gate strapped at both ends of the fingers | current with the gate at 0.1 V, at least 70 mA | a row's gate strap missing, caught by LVS |
 
-Only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN: every miss is listed with its figure in [signoff/pending](signoff/pending), which also lists the parts not built yet (model, layouts, planted faults, datasheet).
+Block benches outside CI, at the crossings of the specification's ranges, are in [doc/crossings.md](doc/crossings.md). The layouts are pictured in doc/img.
+
+Only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN: every miss is listed with its figure in [signoff/pending](signoff/pending), which also lists the parts not built yet (the model, the planted circuit faults, the datasheet).
 
 ## Set-up and use
 
-The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. ngspice, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy are needed too. On a fresh machine these two commands do all the set-up and the work:
+The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy are needed too. On a fresh machine these two commands do all the set-up and the work:
 
 ```
-make deps signoff    # gm/ID tables, then signoff run on every configuration in signoff/
+make deps signoff    # gm/ID tables, the drawn layouts, then signoff run on every configuration in signoff/
 make deps test       # the tests of the project's own measurements
 ```
 
-While designing, one bench runs at one corner with `make sim BENCH=psr CORNER=tt`. `make tables` writes the gm/ID tables under build/gmid, and `make pending` prints the list of open items.
+While designing, one bench runs at one corner with `make sim BENCH=psr CORNER=tt`. `make layouts` draws the four blocks into build/layout, `make pictures` renders doc/img from them, `make crossings` runs the block benches at the crossings, `make tables` writes the gm/ID tables under build/gmid, and `make pending` prints the list of open items.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, `gilrest_core` with its loop-break ports, and `gilrest` with five ports |
+| layout/ | one Magic script a drawn block (an, cfb, a2, pass) and the drawing helpers they share |
 | benches/ | plain ngspice decks and the shared fixture (supply, reference, bias, load and output network) |
-| signoff/ | the configuration, the project's copy of the locked limits and the pending list |
-| tools/ | gm/ID table sweep, phase margin over every crossing, settling time |
-| tests/ | tests of the tools and of the bench measurements on circuits with known answers |
-| doc/ | design review and design notes |
+| signoff/ | the configurations, the project's copy of the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| tools/ | gm/ID table sweep, phase margin over every crossing, settling time, layout pictures |
+| tests/ | tests of the tools and of the bench measurements on circuits with known answers; tests/faults holds the planted layout faults |
+| doc/ | design review, design notes, crossings, layout pictures |

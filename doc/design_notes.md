@@ -38,7 +38,7 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **An nfet of L 20 stalled the first time point.** The first bias-good used two nfets of L 20 as the weak sink. At ss_cold the start-up transient stopped at its first time point with trap and with gear alike, and nfets of L 8 did not. The sink is res_high_po.
 
-**IBIAS weak through start-up still overshoots.** With IBIAS held at 0.6 to 1.2 uA the pull-up is released, the starved loop charges the 1 uF slowly with the error amplifier saturated for tens of microseconds, and it recovers too slowly when VOUT arrives. With no load only the divider discharges the 1 uF, so the overshoot stays. Three attempts are recorded under ibias_safe: the L 20 nfet sink (stalled at ss_cold), two pb units against 800 kOhm (worst 1.519, 1.545 and 1.564 V at ss_cold, tt and ff_hot), and one pb unit against 1.2 MOhm for a sharper, later release (1.514, 1.531 and 1.546 V). The second is kept, since its good node sits within 0.1 V of VIN at full bias at every corner. A fix needs an inrush limit or a start-up clamp on the error amplifier's output.
+**IBIAS weak through start-up still overshoots.** With IBIAS held at 0.6 to 1.2 uA the pull-up is released, the starved loop charges the 1 uF slowly with the error amplifier saturated for tens of microseconds, and it recovers too slowly when VOUT arrives. With no load only the divider discharges the 1 uF, so the overshoot stays. Three attempts are recorded under ibias_safe: the L 20 nfet sink (stalled at ss_cold), two pb units against 800 kOhm (worst 1.519, 1.545 and 1.564 V at ss_cold, tt and ff_hot), and one pb unit against 1.2 MOhm for a sharper, later release (1.514, 1.531 and 1.546 V). The second is kept, since its good node sits within 0.1 V of VIN at full bias at every corner. With the drawn path extracted, the models run of 2026-12-25 gives 1.511, 1.532 and 1.572 V (IBIAS 0.6, 0.6 and 0.9 uA). A fix needs an inrush limit or a start-up clamp on the error amplifier's output.
 
 **The gate pole sat above 3 MHz at ss_cold.** A2's output conductance is the output devices' gm through the feedback loop, so a longer feedback resistor did nothing (125 kOhm: 2.95 to 3.35 MHz, with 2.2 dB more chain gain). A source resistor on the output devices does: 3 kOhm gave 2.16 to 2.24 MHz but cost A2 the headroom to reach the no-load gate level at ff_hot (VOUT 1.526 V at 1.75 V). With 2.7 kOhm, four output units in place of three and the divider at 10 uA, the gate pole is 2.4 to 2.6 MHz, and with no load at ff_hot and VIN 1.75 V VOUT is 1.510 V (+0.64 %, the dc bench with its load set to zero, run once by `signoff sim` with the extracted path), inside the accuracy row's window.
 
@@ -46,7 +46,7 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **The chain gain spreads 7.5 dB.** The error amplifier's gain is set by a res_high_po resistor and gm, and both rise at ss_cold and fall at ff_hot, as do A2's. Three attempts are recorded under chain_gain: 300 kOhm across the mirror output (35.9 to 43.4 dB, the first cut), a 125 kOhm feedback resistor in A2 (38.3 to 45.6 dB), and A2's source degeneration (35.7 to 43.1 dB). A gain set by a ratio of like devices would track, but the diode load it needs is 6 % of the mirror diode, below the minimum width at that length. Every main-loop margin stays above 60 degrees.
 
-**Mismatch moves the gain over the peer from 0 to 19 dB.** At tt the gate's residual tracking error at 5 MHz is mostly the conductive part through A2, which the cancellation cannot touch. Offsets in the error amplifier, A1 and A2 move that part, so in 20 fixed-seed samples on the schematic path the gain over the peer ran from 0.03 to 19.2 dB, 7 of them under 6 dB (with the extracted path, -15.3 to 25.2 dB, 9 under 6), while PSR at 5 MHz stayed between -75 and -92 dB. The row peer_gain_mismatch keeps this and stands in the pending list.
+**Mismatch moves the gain over the peer from 0 to 19 dB.** At tt the gate's residual tracking error at 5 MHz is mostly the conductive part through A2, which the cancellation cannot touch. Offsets in the error amplifier, A1 and A2 move that part, so in 20 fixed-seed samples on the schematic path the gain over the peer ran from 0.03 to 19.2 dB, 7 of them under 6 dB (with the extracted path, -14.4 to 27.0 dB, 10 under 6, in the models run of 2026-12-25), while PSR at 5 MHz stayed between -75 and -92 dB. The row peer_gain_mismatch keeps this and stands in the pending list.
 
 **Quiescent current is 120 uA at tt against the 80 uA stretch row** (113 uA before bias-good and the 10 uA divider). A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
 
@@ -65,6 +65,8 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 **The ideal load pulled VOUT negative during stepping.** A 10 mA current sink holds VOUT below ground when the pass device is off, which made the operating point fail at ss_cold. The fixture's load fades below 0.1 V (tanh of VOUT over 50 mV) and is an ideal sink at 1.5 V.
 
 **Stepping still fails with the gate pull-up.** With the pull-up in place, gmin and source stepping fail in some benches and corners. A plain resistor of 10 MOhm or less in its place did the same in the three decks tried, and 30 MOhm did not. Where both were run, a transient from a supply step landed on the same VOUT as stepping (1.4952 V at tt in vin_share), so no second operating point has been seen. The configuration's [spice] init sets ngspice's fallback, for every bench, to a 400 us transient from a supply step. The ramped fallback is not used, because in this ngspice it leaves current sources at zero, which had put the 10 mA benches at no load. The cause in the pull-up is not found yet, and signoff notes each bench that used the fallback.
+
+**Operating points from the fallback are settled.** Eight benches (psr, loop, anloop, dc, a2_gate, a2_loop, vin_share, peer) reach their operating point only through the transient fallback. We ran the models configuration twice on 2026-12-25 at commit 34e509b, once as committed (400 us fallback) and once with the fallback five times longer (2000 us), and compared every `name = value` line that the two runs printed, in every simulation folder at every corner, mismatch samples included. In 137 of 138 folders the 819 figures agreed to 5e-7 of their value (the largest difference was 2e-8 in vin_share's gate error at ss_cold). The one folder left, dc at ss_cold, sample 10, did not finish within signoff's 30 minutes with the longer fallback, so it has no second figure.
 
 **itl options gave a bogus operating point.** Raising itl1 and itl6 in the open-loop benches let Newton stop on a solution with VOUT far from 1.5 V. They are not used.
 

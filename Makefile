@@ -6,7 +6,7 @@ JOBS ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables tables-all layouts pictures sim signoff crossings test pending clean
+.PHONY: all deps tables tables-all layouts pictures sim signoff crossings model-records test pending clean
 
 DRAWN := an cfb a2 pass
 LAYOUTS := $(foreach block,$(DRAWN),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
@@ -64,3 +64,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# Outside CI: the fitted model's PSR sweeps at every corner and a 200 us replay, into doc/model_records.md.
+model-records: layouts
+	$(PYTHON) tools/model_records.py

@@ -52,7 +52,7 @@ plan, also without simulation.
      - A_N is non-inverting stage by stage with its phase within 10 degrees of
        zero from 1 to 10 MHz. The local-loop bench prints its phase at 5 MHz.
      - ``an_gain`` (signed gain), ``anloop`` (phase at 5 MHz); planted fault
-       not built yet
+       an_inverting_input, caught by psr_peer_5m (-3.5 dB at tt)
    * - R5
      - tt, 5 and 10 MHz. The 50 fF across the bias source puts VIN ripple on
        every mirrored current and, through A1 and A2, on the gate.
@@ -116,8 +116,10 @@ plan, also without simulation.
      - 10 mA. With beta 0.8 the feed-forward capacitor gives at most 6 degrees
        of lead.
      - minor
-     - No margin or PSR is counted on C_FF. It stays in the divider.
-     - loop bench with and without C_FF, not run yet
+     - No margin or PSR is counted on C_FF. It stays in the divider. Without
+       it the 10 mA margin at tt falls from 74.3 to 69.9 degrees and the
+       worst PSR from -64.2 to -63.5 dB, so every row holds either way.
+     - ``loop`` and ``psr`` at tt, with and without C_FF
    * - R15
      - A_N runs from VIN, so its output carries a share S of VIN ripple. The
        cancellation becomes C_FB(A_VN - 1 + S)/(C_GD + C_P). An A_N of two
@@ -233,13 +235,24 @@ plan, also without simulation.
      - ``vin_share`` on the extracted path
    * - R29
      - tt, 20 mismatch samples. The gain over the peer at 5 MHz ran from
-       -14 to 27 dB, because the residual tracking error is the conductive
-       part through A2, which offsets move.
+       -14 to 27 dB. The first reading blamed the conductive error through
+       A2; R30 found that A_N's gain moves at least part of it.
      - serious
      - None yet. The row keeps the samples and stands pending.
      - ``peer`` (row peer_gain_mismatch, pending)
+   * - R30
+     - tt, 20 mismatch samples. A_N's gain at 5 MHz spreads from 1.8 to 12.0
+       (2.77 without mismatch). Its follower carries the 4 uA difference of
+       12 uA of input units and 8 uA of sources, so every unit's mismatch
+       reaches the follower's gm three times over. In peer sample 10, A_N's
+       gain was 11.7 in the whole circuit and the gate followed VIN 1.7
+       times over.
+     - serious
+     - Row an_gain_mismatch holds the spread (pending). Attempts in the
+       design notes.
+     - ``an_gain`` with 20 samples
 
-R17 to R23 came from a review of the first cut. R24 to R27 came from a fresh
+R17 to R23 came from a review of the first cut. R30 came from reading peer's worst mismatch sample. R24 to R27 came from a fresh
 reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,
 10 uA divider) by a reader who had only the specification and the plan. R28
 and R29 came from the runs themselves.
@@ -247,5 +260,5 @@ and R29 came from the runs themselves.
 The figures of R1 to R16 come from the first cut's run. The figures of R17
 onward come from ``signoff run signoff/gilrest.toml`` with A_N, C_FB, A2 and
 the pass array extracted from their layouts, at tt, ss_cold and ff_hot. The
-planted fault of R4 and the C_FF comparison of R14 are not run yet and stand
-in the pending list.
+planted fault of R4 is the fault an_inverting_input of the models
+configuration. The C_FF comparison of R14 ran on a copy with XCff removed.

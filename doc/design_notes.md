@@ -46,7 +46,7 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **The chain gain spreads 7.5 dB.** The error amplifier's gain is set by a res_high_po resistor and gm, and both rise at ss_cold and fall at ff_hot, as do A2's. Three attempts are recorded under chain_gain: 300 kOhm across the mirror output (35.9 to 43.4 dB, the first cut), a 125 kOhm feedback resistor in A2 (38.3 to 45.6 dB), and A2's source degeneration (35.7 to 43.1 dB). A gain set by a ratio of like devices would track, but the diode load it needs is 6 % of the mirror diode, below the minimum width at that length. Every main-loop margin stays above 60 degrees.
 
-**Mismatch moves the gain over the peer from 0 to 19 dB.** At tt the gate's residual tracking error at 5 MHz is mostly the conductive part through A2, which the cancellation cannot touch. Offsets in the error amplifier, A1 and A2 move that part, so in 20 fixed-seed samples on the schematic path the gain over the peer ran from 0.03 to 19.2 dB, 7 of them under 6 dB (with the extracted path, -14.4 to 27.0 dB, 10 under 6, in the models run of 2026-12-25), while PSR at 5 MHz stayed between -75 and -92 dB. The row peer_gain_mismatch keeps this and stands in the pending list.
+**Mismatch moves the gain over the peer from 0 to 19 dB.** At tt the gate's residual tracking error at 5 MHz is mostly the conductive part through A2, which the cancellation cannot touch. Offsets in the error amplifier, A1 and A2 move that part, so in 20 fixed-seed samples on the schematic path the gain over the peer ran from 0.03 to 19.2 dB, 7 of them under 6 dB (with the extracted path, -14.4 to 27.0 dB, 10 under 6, in the models run of 2026-12-25), while PSR at 5 MHz stayed between -75 and -92 dB. The row peer_gain_mismatch keeps this and stands in the pending list. The worst sample (10, -14.4 dB) had A_N's gain at 11.7 in the whole circuit, and A_N alone spreads from 1.8 to 12.0 over the same 20 samples, so A_N's gain moves at least part of this spread, and all of the worst sample (finding R30).
 
 **Quiescent current is 120 uA at tt against the 80 uA stretch row** (113 uA before bias-good and the 10 uA divider). A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
 
@@ -68,6 +68,10 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **Operating points from the fallback are settled.** Eight benches (psr, loop, anloop, dc, a2_gate, a2_loop, vin_share, peer) reach their operating point only through the transient fallback. We ran the models configuration twice on 2026-12-25 at commit 34e509b, once as committed (400 us fallback) and once with the fallback five times longer (2000 us), and compared every `name = value` line that the two runs printed, in every simulation folder at every corner, mismatch samples included. In 137 of 138 folders the 819 figures agreed to 5e-7 of their value (the largest difference was 2e-8 in vin_share's gate error at ss_cold). The one folder left, dc at ss_cold, sample 10, did not finish within signoff's 30 minutes with the longer fallback, so it has no second figure.
 
+**C_FF is worth 4 degrees.** On a copy with XCff removed, loop and psr at tt gave 90.1, 87.3 and 69.9 degrees at 0, 1 and 10 mA (against 90.1, 88.2 and 74.3 with it) and a worst PSR of -63.5 dB (against -64.2 dB). C_FF stays, and no row depends on it.
+
+**Cancellation at light load stays under one.** The rows hold the cancellation at 10 mA. On copies of vin_share with the load at 0 and 1 mA, we ran tt, ss_cold and ff_hot at VIN 1.8 and 1.95 V. At 0 mA the cancellation was 0.855 and 0.877 at tt, 0.959 and 0.973 at ss_cold and 0.791 and 0.813 at ff_hot. At 1 mA it was 0.844 and 0.879, 0.949 and 0.985, and 0.770 and 0.800. The bound of one holds at every point, with 0.985 at ss_cold, 1 mA, 1.95 V the closest. The conductive error through A2 at 5 MHz rises at light load (0.072 at tt and 0.075 at ss_cold with no load, against the 0.05 that the review set at 10 mA), because A2's output conductance grows as the gate nears VIN.
+
 **itl options gave a bogus operating point.** Raising itl1 and itl6 in the open-loop benches let Newton stop on a solution with VOUT far from 1.5 V. They are not used.
 
 **A grid without its 10 MHz point.** A 20-point-a-decade sweep from 100 kHz to 20 MHz has no point at 10 MHz, so a worst taken up to 10 MHz missed its last point. The known-answer test caught it, and the sweeps run over whole decades.
@@ -85,3 +89,15 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 **The gate pull-up at L = 50 um had no model.** The kit's pfet_01v8 bins stop at L = 20 um, so the pull-up is two 20 um devices in series.
 
 **VIN ripple on the bias lines.** The 50 fF across the IBIAS source puts VIN ripple into every mirrored current (finding R5). Each line has two RC sections, a low-impedance first one and a high-impedance second one, which give more loss at 1 MHz than equal sections for the same settling time (17 us at tt). The PMOS lines' resistors and capacitors are referred to VIN, and the sinks take their gate from the input diode so that their drains cannot couple into nb.
+
+## Model
+
+The model (model/gilrest.va) writes each block as the admittances that its bench measures with every port held at the regulated operating point. The model bench (tools/model_bench.py) finds that operating point in the whole circuit at 10 mA, holds each block alone at it, drives each port and VIN in turn from 10 kHz to 100 MHz, and fits each admittance as g/(1 + s/2 pi fp) + s c. The pass device is a square law with channel-length modulation, matched to its gm, gds and current there. The first run at tt gave -69.42 dB of PSR at 10 MHz from the model against -69.67 dB from the transistors, and a replay deviation of 8.37 mV against the transistors' 8.71 mV from regulate (`signoff sim signoff/gilrest.toml model --corner tt`, 2026-12-25).
+
+**Verilog-A keywords as names.** The first model named its local variables input and output, which are keywords, and OpenVAF stopped on them. They are drive, swing and ripple.
+
+**A repeat on a current source's PWL.** The model's replay first wrote the readout load as a PWL with `r=0`, which ngspice's current source does not take, so the deck stopped. The long replay repeats the 20 us pattern in the PWL itself.
+
+**Supply admittances fit worst.** The fitted VIN admittances of the error amplifier and A_N keep 70 to 90 % rms relative error over 10 kHz to 100 MHz, because their shape has more than one pole and zero. The model's PSR at 10 MHz still lands within 0.3 dB of the transistors' at tt, so we left these fits as they are.
+
+**The divider fault moves the model.** With the top resistor at 36 um (tests/faults/divider_top_resistor.patch), regulate's mean VOUT was 1.550 V at tt, and the model, fitted from the same netlist, gave 1.549 V against 1.492 V without the fault. Its PSR at 10 MHz moved from -69.42 to -67.12 dB, still 0.13 dB from the transistors' (`signoff sim signoff/gilrest.toml regulate model --corner tt` on a patched copy).

@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: tables layouts signoff
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # GM/ID TABLES
 tables:
@@ -69,3 +69,18 @@ clean:
 # Outside CI: the fitted model's PSR sweeps at every corner and a 200 us replay, into doc/model_records.md.
 model-records: layouts
 	$(PYTHON) tools/model_records.py
+
+# DATASHEET
+# Outside CI: the datasheet's own benches at the three corners, into build/datasheet.
+DATASHEET_BENCHES := ds_dropout ds_load ds_line ds_inrush ds_noise
+.PHONY: datasheet plots
+
+datasheet: layouts
+	signoff sim datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/datasheet
+
+# PLOTS
+# The curves in doc/img are drawn from a sign-off run's folder and committed. RUN names the
+# folder, by default the one that make signoff leaves.
+RUN ?= build/signoff/gilrest
+plots:
+	$(PYTHON) tools/plots.py $(RUN) --out doc/img

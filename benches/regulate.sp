@@ -14,7 +14,10 @@ iload 0 load dc 2m pwl(0 2m 2u 2m 2.1u 10m 10u 10m 10.1u 2m 12u 2m 12.1u 10m 20u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 5n 20u
+wrdata regulate.txt v(vout) v(vin)
 meas tran vout_mean_v avg v(vout) from=0 to=20u
 meas tran vout_min_v min v(vout) from=0 to=20u
 meas tran vout_max_v max v(vout) from=0 to=20u

@@ -2,7 +2,7 @@
 
 Gilrest is a 1.5 V low-dropout regulator IP on SKY130 for the pixel-readout and column-ADC supply of an image sensor. It runs from a DC-DC converter at 1.75 to 1.95 V, delivers up to 10 mA into a 1 uF off-chip capacitor, and rejects the converter's ripple from 1 to 10 MHz on 120 uA of quiescent current (tt). A usual LDO loses rejection above its error amplifier's pole, because the pass gate follows only part of the ripple. Gilrest adds a negative capacitance at the pass gate: a non-inverting amplifier A_N (gain about +2.8) drives C_FB, whose top plate is on the gate, and so cancels most of the gate-drain and parasitic capacitance that holds the gate back.
 
-Every block is transistor-level SPICE on the 1.8 V devices of the kit. The negative-capacitance path (A_N, C_FB, A2 and the pass array) is drawn in Magic from the scripts in layout/ and is simulated from its extracted netlist in every whole-circuit bench; the bias, the error amplifier (OTA), A1, the gate pull-up and the feedback divider are simulated from their schematics. The IP has no digital logic. The behavioural model and the planted circuit faults are not built yet (see the pending list).
+Every block is transistor-level SPICE on the 1.8 V devices of the kit. The negative-capacitance path (A_N, C_FB, A2 and the pass array) is drawn in Magic from the scripts in layout/ and is simulated from its extracted netlist in every whole-circuit bench; the bias, the error amplifier (OTA), A1, the gate pull-up and the feedback divider are simulated from their schematics. A Verilog-A model, fitted from the blocks at each corner, agrees with the transistors' PSR at 10 MHz within 0.3 dB. The IP has no digital logic, so there is no logic testbench, no reset test and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -37,9 +37,9 @@ Drawn and extracted: A_N, C_FB, A2, pass. Schematic: bias, OTA, A1, pull-up, div
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/gilrest.toml -j 3 -v` on 2026-12-25 at commit 34e509b (the command that CI runs, at the three locked corners: tt at 1.8 V and 27 C, ss_cold at 1.75 V and -40 C, ff_hot at 1.95 V and 85 C). It ended SIGNOFF OPEN. The worst value over the corners that a row covers is given. No figure comes from the model, which is not built yet.
+All figures below come from one run, `signoff run signoff/gilrest.toml -j 3 -v` on 2026-12-25 at commit 3f0b161 (the command that CI runs, at the three locked corners: tt at 1.8 V and 27 C, ss_cold at 1.75 V and -40 C, ff_hot at 1.95 V and 85 C). It ended SIGNOFF OPEN. The worst value over the corners that a row covers is given.
 
-Where a figure comes from: **extracted** means the drawn path (A_N, C_FB, A2 and the pass array) is simulated from its extracted layout and the other blocks from their schematics, which is every whole-circuit bench; **extracted block** means the bench holds only drawn blocks; **schematic** means the bench holds a block that is not drawn.
+Where a figure comes from: **model** means the Verilog-A model, **extracted** means the drawn path (A_N, C_FB, A2 and the pass array) is simulated from its extracted layout and the other blocks from their schematics, which is every whole-circuit bench; **extracted block** means the bench holds only drawn blocks; **schematic** means the bench holds a block that is not drawn.
 
 | figure | limit | result | bench | corners | from |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ Where a figure comes from: **extracted** means the drawn path (A_N, C_FB, A2 and
 | VOUT with mismatch, untrimmed, VIN 1.75 V | 1.4625 to 1.5375 V | 1.4648 to 1.5018 V | dc, 20 samples | all | extracted |
 | quiescent current | at most 150 uA | 120.0 uA | iq | tt | extracted |
 | quiescent current (stretch) | at most 80 uA | 120.0 uA, missed | iq | tt | extracted |
-| model PSR against the transistors | at most 3 dB | not built | model | tt | none |
+| model PSR at 10 MHz against the transistors | at most 3 dB | 0.25 dB (-69.42 against -69.67 dB) | model | tt | model and extracted |
 
-The project's own rows hold the block budgets of the architecture, the design review's fixes and the fault cases. Five of them are missed and stand in the pending list with their figures.
+The project's own rows hold the block budgets of the architecture, the design review's fixes and the fault cases. Six of them are missed and stand in the pending list with their figures.
 
 | budget | limit | result over the corners | bench | from |
 |---|---|---|---|---|
@@ -75,7 +75,8 @@ The project's own rows hold the block budgets of the architecture, the design re
 | conductive gate error through A2 at 5 MHz | at most 0.05 at tt | 0.017 | vin_share | extracted |
 | C_FB cancellation at 5 MHz, VIN 1.8 and 1.95 V | 0.9 to 1 | 0.71 (ff_hot, 1.8 V) to 0.97 (ss_cold, 1.95 V), missed below 0.9 at five of six points | vin_share | extracted |
 | PSR gain over the peer at 5 MHz, every corner, VIN 1.8 V | at least 6 dB | 5.1 (ff_hot) to 8.9 dB (ss_cold), missed at ff_hot | peer | extracted |
-| the same with mismatch, 20 fixed-seed samples at tt | at least 6 dB | -14.4 to 27.0 dB, 10 samples under 6 | peer | extracted |
+| A_N signed gain at 5 MHz with mismatch, 20 fixed-seed samples at tt | +2.6 to +3.2 | +1.8 to +12.0, 13 samples outside | an_gain | extracted (bias from schematic) |
+| the gain over the peer with mismatch, 20 fixed-seed samples at tt | at least 6 dB | -14.4 to 27.0 dB, 10 samples under 6 | peer | extracted |
 | VOUT with IBIAS absent, weak or late, no load | at most 1.515 V | 1.511 (ss_cold) to 1.572 V (ff_hot), missed at tt and ff_hot | ibias_absent | extracted |
 
 Each drawn block has its own analog configuration, which runs Magic's DRC, Netgen's LVS and extraction on its layout and judges one row on the extracted netlist at tt, ss_cold and ff_hot:
@@ -89,7 +90,23 @@ Each drawn block has its own analog configuration, which runs Magic's DRC, Netge
 
 Block benches outside CI, at the crossings of the specification's ranges, are in [doc/crossings.md](doc/crossings.md). The layouts are pictured in doc/img.
 
-Only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN: every miss is listed with its figure in [signoff/pending](signoff/pending), which also lists the parts not built yet (the model, the planted circuit faults, the datasheet).
+Only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN: every miss is listed with its figure in [signoff/pending](signoff/pending).
+
+## Model
+
+model/gilrest.va writes each block as the admittances that its bench measures with every port held at the regulated operating point: the error amplifier, A1, A2 and A_N as transconductances with their poles, output and VIN admittances, the pass device as a square law matched to its gm and gds with C_GS, C_GD and C_P, C_FB, the divider with C_FF, and the output network. The bench `model` (tools/model_bench.py) finds the operating point at 10 mA, holds each block alone at it through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, compiles the model with OpenVAF and prints its PSR at 10 MHz beside the transistors' and its replay deviation (8.37 mV at tt, against 8.71 mV from regulate). `make model-records` runs the model's PSR sweeps at every corner and a 200 us replay into [doc/model_records.md](doc/model_records.md).
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the run above all three were caught.
+
+| fault | slip | caught by |
+|---|---|---|
+| an_inverting_input | A_N's input on eo, which the main loop inverts from the gate | psr_peer_5m, -3.5 dB at tt |
+| divider_top_resistor | the divider's top resistor 36 um long instead of 30, VOUT near 1.55 V; the model's VOUT moves with it | regulate, 1.548 to 1.552 V |
+| an_input_gate_strap | in A_N's layout, one input unit's gate strap left off | an_gain, 4.42 to 4.46 |
+
+The analog configurations of C_FB and the pass array hold two more layout faults, each caught by LVS.
 
 ## Set-up and use
 
@@ -100,7 +117,7 @@ make deps signoff    # gm/ID tables, the drawn layouts, then signoff run on ever
 make deps test       # the tests of the project's own measurements
 ```
 
-While designing, one bench runs at one corner with `make sim BENCH=psr CORNER=tt`. `make layouts` draws the four blocks into build/layout, `make pictures` renders doc/img from them, `make crossings` runs the block benches at the crossings, `make tables` writes the gm/ID tables under build/gmid, and `make pending` prints the list of open items.
+While designing, one bench runs at one corner with `make sim BENCH=psr CORNER=tt`. `make layouts` draws the four blocks into build/layout, `make pictures` renders their pictures into doc/img, `make plots` draws the datasheet's curves from a sign-off run, `make datasheet` runs the datasheet's own benches, `make model-records` the model's long runs, `make crossings` the block benches at the crossings, `make tables` writes the gm/ID tables under build/gmid, and `make pending` prints the list of open items.
 
 ## Layout of the repository
 
@@ -111,6 +128,8 @@ While designing, one bench runs at one corner with `make sim BENCH=psr CORNER=tt
 | benches/ | plain ngspice decks and the shared fixture (supply, reference, bias, load and output network) |
 | signoff/ | the configurations, the project's copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
-| tools/ | gm/ID table sweep, phase margin over every crossing, settling time, layout pictures |
-| tests/ | tests of the tools and of the bench measurements on circuits with known answers; tests/faults holds the planted layout faults |
-| doc/ | design review, design notes, crossings, layout pictures |
+| model/ | the Verilog-A model and the netlist that wires its blocks |
+| datasheet/ | the configuration of the datasheet's benches, outside CI |
+| tools/ | gm/ID table sweep, phase margin over every crossing, settling time, the model's fit and records, plots, layout pictures |
+| tests/ | tests of the tools and of the bench measurements on circuits with known answers; tests/faults holds the planted faults |
+| doc/ | datasheet, design review, design notes, crossings, model records, pictures |

@@ -50,6 +50,20 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 **Quiescent current is 120 uA at tt against the 80 uA stretch row** (113 uA before bias-good and the 10 uA divider). A_N takes 38 uA and A1 26 uA. The stretch row stays listed with its figure.
 
+**A_N's gain spread from 1.8 to 12.0 under mismatch.** A_N's follower carries the difference of the input units' current and the source units' current, so every unit's offset reached the follower's gm three times over (finding R30). The row an_gain_mismatch holds A_N's gain at 5 MHz within 2.6 to 3.2 over 20 fixed-seed samples at tt. We made three attempts, each on a copy, and kept the third.
+
+- Units of four times the area (nfets w 4, l 0.5) and a replica of six units. On the schematic the gain ran from 2.54 to 3.27 (sigma 0.19), and A_N drew 10.6 uA more. Not drawn.
+- Inputs, replica and follower at w 8, l 1, and sources at w 16, l 4, drawn. The extracted gain ran from 2.70 to 3.44 (sigma 0.19), 2 of 20 outside.
+- Degeneration by matched poly resistors (30 kOhm a unit, 36 kOhm for the follower), with units of w 4, l 0.5 and sources of w 8, l 2. A first cut with w 8, l 1 inputs held the gain (2.66 to 2.93) but its input capacitance (206 fF against 37 fF) loaded the pass gate and the gain over the peer fell to 4.5 dB, so the inputs stayed small. The kept version gives 2.84 to 3.04 (sigma 0.057) on the extracted layout, 2.92 to 2.98 without mismatch over the corners, and 37 uA at tt. A 0.2 pF MIM across the follower's resistors gives back the follower loop's margin (56 degrees at tt). It costs phase: A_N lags 13 degrees at 10 MHz (4 degrees before), and VIN reaches its output at 0.05 (0.014 before), which moves PSR at 10 MHz from -68.4 to -66.0 dB at the worst corner. The block grew from 6,631 to 13,150 um2.
+
+**Three attempts at 80 uA.** At tt with no load the current went to A_N (38.5 uA), A1 (25.8), the error amplifier (21.8), A2 (15.9), the divider through the pass device (9.7), the bias (4.1), the bias-good branch (2.2) and the IBIAS source's own 2.1 uA. Each attempt ran on a copy, with the drawn path extracted, through iq, psr, peer, loop, anloop, startup, load_step, regulate, an_gain, a2_gate and vin_share at the three corners. Accuracy under mismatch ran in part, and a2_loop, an_loop, bias_ripple, pass_dev, ibias_absent and the model did not run.
+
+- A_N on a bias line of its own at half the pb density, the error amplifier and A1 at half current (XRgain 500 kOhm, A1 at 14 uA) and the divider at 5 uA gave 72.8 uA. Every locked row that ran was met, but chain_gain reached 45.0 dB at ss_cold and cancellation_bound 1.018.
+- The same with XRgain at 400 kOhm gave 72.8 uA, chain_gain 35.5 to 43.2 dB and cancellation_bound 1.028. The regulate mean fell to 1.4862 V at ff_hot.
+- The same with the divider back at 10 uA gave 77.2 uA (76.1 uA with the degenerated A_N). With the degenerated A_N, psr_peer_5m fell to 6.46 dB, a2_share_5m rose to 0.053 (a miss) and 6 of the 20 peer samples fell under 6 dB. Cutting A1 further to 12 uA left A2 unable to lift the gate at no load at ff_hot (VOUT 1.694 V).
+
+None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of its limit at ff_hot and weakens the peer rows that the specification is about. The half-current error amplifier and A1 add 3 to 4 mV of error at 10 mA.
+
 ## Benches and operating points
 
 **The replay's VIN was a sawtooth.** PULSE with zero width and a period of rise plus fall rose for 250 ns, held and then dropped 40 mV in one step, an ideal edge that set the replay's peak deviation. The fixture now writes the ripple as a repeating PWL triangle. Its waveform was checked once: 1.780 to 1.820 V at VIN 1.8 V, crossing 1.81 V at 688 and 812 ns in the second period, as a 2 MHz triangle does.

@@ -65,7 +65,12 @@ def main():
         except (BenchOutputError, model_bench.SimulationError, OSError, ValueError) as error:
             failures.append(f"{corner}: {error}")
 
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    # the record itself does not count as a change to the revision it describes
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{arguments.doc}"],
+                             capture_output=True, text=True).stdout.strip()
+    if revision and changed:
+        revision += " with uncommitted changes"
     today = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
     lines = ["# Model records", "",
              f"Made on {today} at revision {revision or 'unknown'} "

@@ -13,7 +13,7 @@ These are engineering notes. Each figure names the run that made it and where it
 | S | `signoff run signoff/gilrest.toml` (the sign-off that CI runs) | 2026-12-25, commit 7cdde84 |
 | D | `make datasheet` (benches of datasheet/datasheet.toml, not in CI) | 2026-12-25, commit 7cdde84 |
 | Q | `signoff sim signoff/gilrest.toml iq --corner ss_cold,ff_hot` | 2026-12-25, commit 7cdde84 |
-| M | `make model-records` (doc/model_records.md) | 2026-12-25, commit 7cdde84 |
+| M | `make model-records` (doc/model_records.md) | 2026-12-25, commit dbcd46a, the circuits of 7cdde84 |
 | X | `make crossings` (doc/crossings.md) | 2026-12-25, commit 7cdde84 |
 
 ## Pins

@@ -49,8 +49,10 @@ plan, also without simulation.
      - Every corner. An A_N that inverts gives +C_FB(1 + 3), tracks less
        ripple than the peer, and a loop bench would still show 180 degrees.
      - serious
-     - A_N is non-inverting stage by stage with its phase within 10 degrees of
-       zero from 1 to 10 MHz. The local-loop bench prints its phase at 5 MHz.
+     - A_N is non-inverting stage by stage. The first cut held its phase
+       within 10 degrees of zero from 1 to 10 MHz. Since the degeneration of
+       R30 it lags 4 to 7 degrees at 5 MHz and 11 to 15 degrees at 10 MHz.
+       The local-loop bench prints its phase at 5 MHz.
      - ``an_gain`` (signed gain), ``anloop`` (phase at 5 MHz); planted fault
        an_inverting_input, caught by psr_peer_5m (-3.5 dB at tt)
    * - R5

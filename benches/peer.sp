@@ -12,15 +12,12 @@ iload 0 load dc 10m
 .control
 set num_threads=1
 
-* The curves come from sweeps of their own. Taking the figures from the sweep at=5e6 would
-* interpolate them, which moves the PSR at 5 MHz by about 0.01 dB.
+* The peer's curve comes from a sweep of its own; Gilrest's is psr's. Taking the figures from
+* the sweep at=5e6 would interpolate them, which moves the PSR at 5 MHz by about 0.01 dB.
 set wr_singlescale
 set wr_vecnames
 
 * GILREST
-ac dec 20 100k 100meg
-let psr = db(v(vout)/v(vin))
-wrdata peer_gilrest.txt psr
 ac lin 1 5meg 5meg
 let psr = db(v(vout)/v(vin))
 let track = abs(1 - v(gate)/v(vin))

@@ -9,10 +9,13 @@ iload 0 load dc 10m
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 40 100k 100meg
 
 * PSR at the pins
 let psr = db(v(vout)/v(vin))
+wrdata psr.txt psr
 meas ac psr_worst_db max psr from=1e6 to=10e6
 meas ac psr_1m_db find psr at=1e6
 meas ac psr_5m_db find psr at=5e6

@@ -48,8 +48,11 @@ def make_run(root):
         peer = root / "spec" / "peer" / f"{corner}_vdd_1.8"
         write_deck(peer, 1.8)
         write_deck(root / "spec" / "peer" / f"{corner}_vdd_1.8_sample_1", 1.8)
-        write_table(peer / "peer_gilrest.txt", ["frequency", "psr"], psr_curve(-60))
         write_table(peer / "peer_peer.txt", ["frequency", "psr"], psr_curve(-50))
+        psr = root / "spec" / "psr" / f"{corner}_vdd_1.8"
+        write_deck(psr, 1.8)
+        write_deck(root / "spec" / "psr" / f"{corner}_vdd_1.95", 1.95)
+        write_table(psr / "psr.txt", ["frequency", "psr"], psr_curve(-60))
 
         write_table(root / "spec" / "startup" / corner / "startup.txt", ["time", "v(vout)"], [time, vout])
         write_table(root / "spec" / "load_step" / corner / "load_step.txt", ["time", "v(vout)", "v(load)"],
@@ -84,7 +87,7 @@ def png_size(path):
 
 def test_psr_known_answer(tmp_path):
     frequency, psr = psr_curve(-45)
-    path = write_table(tmp_path / "peer_gilrest.txt", ["frequency", "psr"], [frequency, psr])
+    path = write_table(tmp_path / "psr.txt", ["frequency", "psr"], [frequency, psr])
     read_frequency, read_psr = plots.read_psr(path)
     assert read_frequency == pytest.approx(frequency, rel=1e-7)
     assert read_psr[0] == pytest.approx(-45)
@@ -186,5 +189,13 @@ def test_bad_file_draws_nothing(tmp_path, damage):
 
 def test_missing_run_fails(tmp_path):
     result = run(tmp_path / "nothing", "--out", tmp_path / "img")
+    assert result.returncode != 0
+    assert "no runs of bench psr" in result.stderr
+
+
+def test_missing_peer_run_fails(tmp_path):
+    make_run(tmp_path)
+    shutil.rmtree(tmp_path / "spec" / "peer")
+    result = run(tmp_path, "--out", tmp_path / "img")
     assert result.returncode != 0
     assert "no runs of bench peer" in result.stderr

@@ -100,9 +100,9 @@ def read_waves(path, columns):
 def gather(root):
     data = {"psr": {}, "startup": {}, "load_step": {}, "replay": {}}
     for corner in CORNERS:
-        folder = run_folder(root, "peer", corner, PEER_VDD)
-        data["psr"][corner] = (read_psr(os.path.join(folder, "peer_gilrest.txt")),
-                               read_psr(os.path.join(folder, "peer_peer.txt")))
+        gilrest = os.path.join(run_folder(root, "psr", corner, PEER_VDD), "psr.txt")
+        peer = os.path.join(run_folder(root, "peer", corner, PEER_VDD), "peer_peer.txt")
+        data["psr"][corner] = (read_psr(gilrest), read_psr(peer))
 
         path = os.path.join(run_folder(root, "startup", corner), "startup.txt")
         time, (vout,) = read_waves(path, ["v(vout)"])

@@ -118,3 +118,4 @@ The curves are drawn by `make plots` (tools/plots.py) from the folder that `sign
 - With IBIAS held weak (0.6 to 0.9 uA) through start-up, VOUT overshoots to 1.531 V at tt and 1.571 V at ff_hot. With IBIAS absent the pass device stays off.
 - The curves of the load step and the replay show spikes of 0.2 to 2 mV in VOUT while the inputs are steady. They were seen in the plots and not investigated, and they can set the replay's peak figure.
 - Below about 600 kHz at tt, and near 250 kHz at ss_cold, the peer rejects the ripple better than Gilrest (about -80 against -75 dB).
+- Above about 20 MHz the peer rejects slightly better than Gilrest, by up to 4 dB at 100 MHz, where A_N lags most.

@@ -72,7 +72,7 @@ model-records: layouts
 
 # DATASHEET
 # Outside CI: the datasheet's own benches at the three corners, into build/datasheet.
-DATASHEET_BENCHES := ds_dropout ds_load ds_line ds_inrush ds_noise
+DATASHEET_BENCHES := ds_dropout ds_load ds_line ds_noise
 .PHONY: datasheet plots
 
 datasheet: layouts

@@ -6,7 +6,7 @@ Gilrest start-up with VIN, VREF and IBIAS ramping together in 10 us, 150 Ohm loa
 
 xdut vin vout vref ibias 0 gilrest
 rload vout 0 150
-.save v(vout) v(vin)
+.save v(vout) v(vin) @cout[i]
 
 .control
 set num_threads=1
@@ -16,5 +16,13 @@ tran 20n 150u uic
 wrdata startup.txt v(vout)
 meas tran vout_end_v find v(vout) at=150u
 meas tran vout_peak_v max v(vout) from=10u to=150u
+
+* INRUSH INTO THE OUTPUT CAPACITOR
+let cout_current = @cout[i]
+let peak = vecmax(cout_current)
+let inrush_ma = peak*1000
+let inrush_at_us = vecmax(time*(cout_current ge peak))*1e6
+echo "inrush_ma = $&inrush_ma"
+echo "inrush_at_us = $&inrush_at_us"
 .endc
 .end

@@ -13,6 +13,7 @@ These are engineering notes. Each figure names the run that made it and where it
 | S | `signoff run signoff/gilrest.toml` (the sign-off that CI runs) | 2026-12-25, commit 7cdde84 |
 | D | `make datasheet` (benches of datasheet/datasheet.toml, not in CI) | 2026-12-25, commit 7cdde84 |
 | Q | `signoff sim signoff/gilrest.toml iq --corner ss_cold,ff_hot` | 2026-12-25, commit 7cdde84 |
+| T | `signoff sim signoff/gilrest.toml startup --corner tt,ss_cold,ff_hot` (the start-up bench of run S, which also prints the inrush) | 2026-12-25, commit 1c4bf93 with that bench's inrush lines |
 | M | `make model-records` (doc/model_records.md) | 2026-12-25, commit dbcd46a, the circuits of 7cdde84 |
 | X | `make crossings` (doc/crossings.md) | 2026-12-25, commit 7cdde84 |
 
@@ -75,7 +76,7 @@ The peer is the same extracted circuit with C_FB's top plate on ground. The gain
 | main-loop phase margin | 1 mA | 87.6 | 88.2 | 88.7 | deg | S (loop), extracted |
 | main-loop phase margin | 10 mA | 66.4 | 74.4 | 80.2 | deg | S (loop), extracted |
 | start-up to within 1 % | VIN, VREF, IBIAS ramp in 10 us, 150 Ohm | 32.8 | 33.5 | 33.5 | us | S (startup), extracted |
-| start-up inrush into the 1 uF | same | 80.7 | 81.9 | 89.4 | mA | D (ds_inrush), extracted |
+| start-up inrush into the 1 uF | same | 80.7 | 81.9 | 89.4 | mA | T (startup), extracted |
 | undershoot | 0 to 10 mA in 100 ns | 4.7 | 9.1 | 18.3 | mV | S (load_step), extracted |
 | peak deviation through the replay | 20 us replay | | 8.6 | | mV | S (regulate), extracted |
 | peak deviation through the replay | 200 us replay, after 40 us | 6.2 | 8.4 | 10.5 | mV | M, model |

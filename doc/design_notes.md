@@ -86,6 +86,10 @@ None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of i
 
 **Cancellation at light load stays under one.** The rows hold the cancellation at 10 mA. On copies of vin_share with the load at 0 and 1 mA, we ran tt, ss_cold and ff_hot at VIN 1.8 and 1.95 V. At 0 mA the cancellation was 0.855 and 0.877 at tt, 0.959 and 0.973 at ss_cold and 0.791 and 0.813 at ff_hot. At 1 mA it was 0.844 and 0.879, 0.949 and 0.985, and 0.770 and 0.800. The bound of one holds at every point, with 0.985 at ss_cold, 1 mA, 1.95 V the closest. The conductive error through A2 at 5 MHz rises at light load (0.072 at tt and 0.075 at ss_cold with no load, against the 0.05 that the review set at 10 mA), because A2's output conductance grows as the gate nears VIN.
 
+**The fallback took VIN from the PWL.** In the first dropout bench, `alter vsup dc=1.7` left the pin at 1.7995 V whenever the operating point fell back to the transient, because the fallback drives the source from its PWL and not from its DC value. The datasheet benches alter both. A DC sweep of VIN also needed gmin stepping at every point and the fallback near dropout, which took minutes, so the dropout bench bisects VIN with single operating points.
+
+**Printed strings kept six digits.** Line regulation first read a rounded 0.45 mV/V, because `$&` strings carry about six digits. The datasheet benches keep full-precision vectors from each run.
+
 **itl options gave a bogus operating point.** Raising itl1 and itl6 in the open-loop benches let Newton stop on a solution with VOUT far from 1.5 V. They are not used.
 
 **A grid without its 10 MHz point.** A 20-point-a-decade sweep from 100 kHz to 20 MHz has no point at 10 MHz, so a worst taken up to 10 MHz missed its last point. The known-answer test caught it, and the sweeps run over whole decades.

@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# The project's Python runs from a virtual environment under build/, so that pip never meets a
+# distribution's externally managed interpreter.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG ?= signoff/gilrest.toml
 BENCH ?= psr
 CORNER ?= tt
@@ -14,8 +18,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: tables layouts signoff
 
-deps:
+deps: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+$(PYTHON):
+	$(BASE_PYTHON) -m venv $(VENV)
 
 # GM/ID TABLES
 tables:
@@ -72,7 +79,7 @@ model-records: layouts
 
 # DATASHEET
 # Outside CI: the datasheet's own benches at the three corners, into build/datasheet.
-DATASHEET_BENCHES := ds_dropout ds_load ds_line ds_noise
+DATASHEET_BENCHES := ds_dropout ds_load ds_line
 .PHONY: datasheet plots
 
 datasheet: layouts

@@ -7,14 +7,19 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "poly_noise.py"
+SCRIPT = ROOT / "tools" / "noise_share.py"
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
-# Two res_high_po segments, a MOS device and a bench resistor, in the form of ngspice's print all
+# Three res_high_po segments, two MOS devices and a bench resistor, in the form of ngspice's
+# print all. The error amplifier holds xmout and xrgain; xotaref only starts with its name.
 TOTALS = {
     "onoise_total": 100e-6,
-    "onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8": 90e-6,
-    "onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8.1overf": 89e-6,
+    "onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8": 80e-6,
+    "onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8.1overf": 79e-6,
+    "onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8.id": 9e-6,
+    "onoise_total.m.xdut.xcore.xotaref.xmref.msky130_fd_pr__pfet_01v8": 20e-6,
+    "onoise_total_r.xdut.xcore.xota.xrgain.rbody": 6e-6,
+    "onoise_total_r.xdut.xcore.xota.xrgain.rbody_thermal": 6e-6,
     "onoise_total_r.xdut.xcore.xfbdiv.xrtop.rbody": 30e-6,
     "onoise_total_r.xdut.xcore.xfbdiv.xrtop.rbody_thermal": 30e-6,
     "onoise_total_r.xdut.xcore.xfbdiv.xrtop.rbody_1overf": 0.0,
@@ -44,10 +49,30 @@ def test_known_answer(tmp_path):
     assert result.returncode == 0, result.stderr
     values = {match[1]: float(match[2]) for match in map(FIGURE.fullmatch, result.stdout.splitlines())}
 
-    poly = math.sqrt(30**2 + 4**2 + 12**2)
-    assert values["poly_devices"] == 2
+    poly = math.sqrt(30**2 + 4**2 + 12**2 + 6**2)
+    assert values["poly_devices"] == 3
     assert values["poly_noise_uv"] == pytest.approx(poly, rel=1e-5)
     assert values["poly_share_pct"] == pytest.approx(100 * (poly / 100) ** 2, rel=1e-5)
+
+    amplifier = math.sqrt(80**2 + 6**2)
+    assert values["ota_noise_uv"] == pytest.approx(amplifier, rel=1e-5)
+    assert values["ota_share_pct"] == pytest.approx(100 * (amplifier / 100) ** 2, rel=1e-5)
+
+
+def test_no_amplifier_device_fails(tmp_path):
+    totals = {name: value for name, value in TOTALS.items() if ".xota." not in name}
+    write_totals(tmp_path / "noise_totals.txt", totals)
+    result = run(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no error amplifier device" in result.stderr
+
+
+def test_amplifier_above_total_fails(tmp_path):
+    totals = dict(TOTALS)
+    totals["onoise_total.m.xdut.xcore.xota.xmout.msky130_fd_pr__nfet_01v8"] = 101e-6
+    write_totals(tmp_path / "noise_totals.txt", totals)
+    result = run(tmp_path)
+    assert result.returncode != 0 and "more than the total" in result.stderr
 
 
 def test_no_poly_resistor_fails(tmp_path):

@@ -7,6 +7,8 @@ import sys
 TOTAL = "onoise_total"
 LINE = re.compile(r"(\S+) = (\S+)")
 POLY = re.compile(r"onoise_total_r\.(.+)\.(rbody|rhead)")
+MOS = re.compile(r"onoise_total\.m\.(.+)\.msky130_fd_pr__\w+")
+AMPLIFIER = ".xota."
 
 
 class NoiseError(Exception):
@@ -66,10 +68,31 @@ def poly_share(totals):
     return len(devices), math.sqrt(power), total
 
 
+# ERROR AMPLIFIER
+
+def amplifier_share(totals):
+    # A device's own total holds its parts (1overf, id, rbody_thermal ...), so only whole MOS
+    # and poly resistor elements under the error amplifier's instance are summed.
+    power = 0.0
+    count = 0
+    for name, value in totals.items():
+        match = MOS.fullmatch(name) or POLY.fullmatch(name)
+        if match and AMPLIFIER in f".{match.group(1)}.":
+            power += value ** 2
+            count += 1
+
+    if not count:
+        raise NoiseError("no error amplifier device in the totals")
+    total = totals[TOTAL]
+    if power > total ** 2 * (1 + 1e-9):
+        raise NoiseError(f"the error amplifier gives {math.sqrt(power):.6g} V, more than the total {total:.6g} V")
+    return math.sqrt(power), total
+
+
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Share of the res_high_po resistors in a .noise run's integrated output noise.")
+    parser = argparse.ArgumentParser(description="Shares of the res_high_po resistors and of the error amplifier in a .noise run's integrated output noise.")
     parser.add_argument("file", nargs="?", default="noise_totals.txt", help="print all of the noise2 plot, read from --dir or $SIGNOFF_DIR when relative")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args(argv)
@@ -78,14 +101,18 @@ def main(argv=None):
     path = os.path.join(folder, args.file)
 
     try:
-        count, poly, total = poly_share(read_totals(path))
+        totals = read_totals(path)
+        count, poly, total = poly_share(totals)
+        amplifier, _ = amplifier_share(totals)
     except NoiseError as error:
-        print(f"poly_noise: {error}", file=sys.stderr)
+        print(f"noise_share: {error}", file=sys.stderr)
         return 1
 
     print(f"poly_devices = {count}")
     print(f"poly_noise_uv = {poly * 1e6:.6g}")
     print(f"poly_share_pct = {100 * (poly / total) ** 2:.6g}")
+    print(f"ota_noise_uv = {amplifier * 1e6:.6g}")
+    print(f"ota_share_pct = {100 * (amplifier / total) ** 2:.6g}")
     return 0
 
 

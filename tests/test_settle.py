@@ -205,6 +205,43 @@ def test_prefix(tmp_path):
     assert set(values) == {"fall_settle_us", "fall_undershoot_mv", "fall_overshoot_mv"}
 
 
+
+# SETTLING AFTER A RELEASE
+
+def test_recovery_since_release(tmp_path):
+    # Shorted (0 V) until 60 us, then a first-order rise with tau 2 us from the release
+    tau, release = 2e-6, 60e-6
+    time = np.arange(0, 100e-6 + 5e-9, 10e-9)
+    value = np.where(time < release, 0.0, 1.5 * (1 - np.exp(-(time - release) / tau)))
+    expected = tau * math.log(100)
+    assert settle.settle_since(time, value, release, 1.5, 0.01) == pytest.approx(expected, rel=1e-4)
+
+    path = write_wave(tmp_path / "short.txt", time, {"v(vout)": value})
+    values = figures(run(path, *BAND, "--since", release, "--name", "recover_us"))
+    assert set(values) == {"recover_us"}
+    assert float(values["recover_us"]) == pytest.approx(expected * 1e6, rel=1e-4)
+
+
+def test_recovery_ignores_what_came_before(tmp_path):
+    # Inside the band at the release and after it; the dip before the release does not count
+    time, value = corners([(0, 1.5), (10e-6, 1.5), (10.5e-6, 1.3), (11e-6, 1.5), (40e-6, 1.5)])
+    assert settle.settle_since(time, value, 20e-6, 1.5, 0.01) == 0
+    assert settle.settle_time(time, value, 1.5, 0.01) == pytest.approx(10.9625e-6, rel=1e-6)
+
+
+def test_recovery_counts_a_late_overshoot():
+    time, value = corners([(0, 0), (60e-6, 0), (70e-6, 1.5), (75e-6, 1.56), (85e-6, 1.5), (100e-6, 1.5)])
+    # The overshoot falls back through 1.515 V at 75 + 10 * 45/60 us
+    assert settle.settle_since(time, value, 60e-6, 1.5, 0.01) == pytest.approx(22.5e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("since", [-1e-6, 100e-6, 200e-6])
+def test_release_outside_record_is_refused(tmp_path, since):
+    time, value = first_order(stop=100e-6)
+    path = write_wave(tmp_path / "short.txt", time, {"v(vout)": value})
+    refused(run(path, *BAND, "--since", since, "--name", "recover_us"))
+
+
 # COLUMNS AND RUN FOLDER
 
 @pytest.mark.parametrize("singlescale", [True, False])

@@ -107,6 +107,17 @@ def settle_time(time, value, target, tol):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
+def settle_since(time, value, start, target, tol):
+    # Settling counted from start, for a disturbance that ends there (a released short). The
+    # record is cut at start, with the value there interpolated.
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"start {start:.6g} s is not inside the record ({time[0]:.6g} to {time[-1]:.6g} s)")
+    after = time > start
+    cut_time = np.concatenate(([start], time[after]))
+    cut_value = np.concatenate(([np.interp(start, time, value)], value[after]))
+    return settle_time(cut_time, cut_value, target, tol) - start
+
+
 def step_excursion(time, value, start, stop, ref):
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"window {start:.6g} to {stop:.6g} s is not inside the record "
@@ -134,6 +145,8 @@ def main(argv=None):
     parser.add_argument("--target", type=float, required=True, help="settled value")
     parser.add_argument("--tol", type=float, required=True, help="relative half-width of the band")
     parser.add_argument("--prefix", help="prepended to every figure name with an underscore")
+    parser.add_argument("--since", type=float, help="count the settling time from this time in seconds")
+    parser.add_argument("--name", default="settle_us", help="name of the settling figure")
     parser.add_argument("--step-window", type=float, nargs=2, metavar=("T0", "T1"), help="window in seconds")
     parser.add_argument("--ref", type=float, help="reference value for the step window")
     parser.add_argument("--dir", help="run folder")
@@ -147,7 +160,11 @@ def main(argv=None):
 
     try:
         time, value = read_column(path, args.column)
-        figures = [("settle_us", settle_time(time, value, args.target, args.tol) * 1e6)]
+        if args.since is None:
+            settle = settle_time(time, value, args.target, args.tol)
+        else:
+            settle = settle_since(time, value, args.since, args.target, args.tol)
+        figures = [(args.name, settle * 1e6)]
         if args.step_window is not None:
             undershoot, overshoot = step_excursion(time, value, *args.step_window, args.ref)
             figures += [("undershoot_mv", undershoot * 1e3), ("overshoot_mv", overshoot * 1e3)]

@@ -24,6 +24,10 @@ meas tran short_a avg short_current from=40u to=70u
 let short_ma = short_a*1000
 echo "short_ma = $&short_ma"
 meas tran vout_peak_v max v(vout) from=70u to=150u
+
+* The step can collapse to below the printed time resolution, which would write one time
+* twice with two values, so the record is put on the 20 ns grid first.
+linearize v(vout)
 wrdata short.txt v(vout)
 .endc
 .end

@@ -13,7 +13,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 150u uic
-wrdata startup.txt v(vout)
 meas tran vout_end_v find v(vout) at=150u
 meas tran vout_peak_v max v(vout) from=10u to=150u
 
@@ -24,5 +23,10 @@ let inrush_ma = peak*1000
 let inrush_at_us = vecmax(time*(cout_current ge peak))*1e6
 echo "inrush_ma = $&inrush_ma"
 echo "inrush_at_us = $&inrush_at_us"
+
+* Gear can cut the step below the printed time resolution and write one time twice with two
+* values, so the record goes on the 20 ns grid first.
+linearize v(vout)
+wrdata startup.txt v(vout)
 .endc
 .end

@@ -2,6 +2,8 @@
 # Widths are per finger, as the generators take them.
 set gm_w 3          ;# XMgm
 set gm_l 1
+set cas_w 3         ;# XMcas and XMcd
+set cas_l 0.5
 set x_w 4           ;# XMx, two fingers
 set x_l 1
 set p_w 4           ;# XMp1 to XMp4, separate devices
@@ -9,6 +11,8 @@ set p_l 1
 set sink_w 2        ;# XMsink, four fingers
 set sink_l 2
 set rs_l 1.7        ;# XRs
+set sh_segments 10  ;# XRsh, series segments summing to sh_l
+set sh_l 100
 set rf_segments 10  ;# XRf, series segments summing to rf_l
 set rf_l 85
 
@@ -80,12 +84,13 @@ proc tap {diff contact x0 x1 y0} {
 }
 
 # ROW PLACEMENT
-# NMOS row: dummy, XMgm, XMsink, dummy. PMOS row above it in one n-well: dummy, XMx,
-# XMp1 to XMp4, dummy. XMsink sits under the XMp devices so that out stays one plate.
+# NMOS row: XMcd, XMcas, dummy, XMgm, XMsink, dummy. PMOS row above it in one n-well: dummy,
+# XMcb, XMx, XMp1 to XMp4, dummy. XMsink sits under the XMp devices so that out stays one plate.
 set gap 0.7
 set p_pitch [expr {2 * [half $p_l 1] + $gap}]
 set dp1_x 0
-set mx_x [expr {$dp1_x + [half $p_l 1] + $gap + [half $x_l 2]}]
+set cb_x [expr {$dp1_x + $p_pitch}]
+set mx_x [expr {$cb_x + [half $p_l 1] + $gap + [half $x_l 2]}]
 set mp1_x [expr {$mx_x + [half $x_l 2] + $gap + [half $p_l 1]}]
 set mp2_x [expr {$mp1_x + $p_pitch}]
 set mp3_x [expr {$mp2_x + $p_pitch}]
@@ -96,6 +101,8 @@ set mp_list [list $mp1_x $mp2_x $mp3_x $mp4_x]
 set sink_x [expr {($mp2_x + $mp3_x) / 2.0}]
 set gm_x [expr {$sink_x - [half $sink_l 4] - $gap - [half $gm_l 1]}]
 set dn1_x [expr {$gm_x - 2 * [half $gm_l 1] - $gap}]
+set cas_x [expr {$dn1_x - [half $gm_l 1] - $gap - [half $cas_l 1]}]
+set cd_x [expr {$cas_x - 2 * [half $cas_l 1] - $gap}]
 set dn2_x [expr {$sink_x + [half $sink_l 4] + $gap + [half $sink_l 1]}]
 
 set n_y 0
@@ -108,12 +115,15 @@ set p_y [expr {round(($n_top + 1.05 + 0.31 + 0.18 + $p_wmax / 2.0) / 0.005) * 0.
 set p_mid [expr {$p_y - 0.18}]
 set p_top [expr {$p_mid + $p_wmin / 2.0}]
 
+mos nfet xmcd $cd_x $n_y $cas_w $cas_l 1 0
+mos nfet xmcas $cas_x $n_y $cas_w $cas_l 1 0
 mos nfet dn1 $dn1_x $n_y $gm_w $gm_l 1 0
 mos nfet xmgm $gm_x $n_y $gm_w $gm_l 1 0
 mos nfet xmsink $sink_x $n_y $sink_w $sink_l 4 0
 mos nfet dn2 $dn2_x $n_y $sink_w $sink_l 1 0
 
 mos pfet dp1 $dp1_x $p_y $p_w $p_l 1 1
+mos pfet xmcb $cb_x $p_y $p_w $p_l 1 1
 mos pfet xmx $mx_x $p_y $x_w $x_l 2 1
 mos pfet xmp1 $mp1_x $p_y $p_w $p_l 1 1
 mos pfet xmp2 $mp2_x $p_y $p_w $p_l 1 1
@@ -129,7 +139,7 @@ tap nsubdiff nsubdiffcont $p_left $p_right $ntap_y
 rect nwell [expr {$p_left - 0.5}] [expr {$p_mid - $p_wmax / 2.0 - 0.31}] \
     [expr {$p_right + 0.5}] [expr {$ntap_y + 0.7}]
 
-set n_left [expr {$dn1_x - [half $gm_l 1]}]
+set n_left [expr {$cd_x - [half $cas_l 1]}]
 set n_right [expr {$dn2_x + [half $sink_l 1]}]
 set gm_bottom [expr {$n_mid - $gm_w / 2.0}]
 set sink_bottom [expr {$n_mid - $sink_w / 2.0}]
@@ -157,6 +167,7 @@ set out_bottom [expr {$p_mid - $p_wmin / 2.0 + 0.1}]
 foreach k {0 1} {
     via1 [strip $dp1_x $p_l 1 $k] $vin_track
 }
+via1 [strip $cb_x $p_l 1 0] $vin_track
 via1 [strip $mx_x $x_l 2 0] $vin_track
 via1 [strip $mx_x $x_l 2 2] $vin_track
 via1 [strip $mx_x $x_l 2 1] $x_track
@@ -171,7 +182,7 @@ rect metal2 [expr {[strip $dp1_x $p_l 1 0] - 0.16}] [expr {$vin_track - 0.16}] \
 
 # PMOS GATES
 set pad_y [expr {$p_top + 0.32}]
-rect metal1 [expr {[gate $mx_x $x_l 2 0] - $x_l / 2.0 + 0.02}] [expr {$p_top + 0.205}] \
+rect metal1 [expr {[gate $cb_x $p_l 1 0] - $p_l / 2.0 + 0.02}] [expr {$p_top + 0.205}] \
     [expr {[gate $mx_x $x_l 2 1] + $x_l / 2.0 - 0.02}] [expr {$p_top + 0.435}]
 via1 $mx_x [expr {$pad_y + 0.06}]
 rect metal2 [expr {$mx_x - 0.16}] [expr {$pad_y + 0.06}] [expr {$mx_x + 0.16}] [expr {$ntap_y + 1.4}]
@@ -204,11 +215,15 @@ foreach k {1 3} {
 }
 
 # NMOS GATES
+# XMgm's drain joins the cascode's source over the dummy. The cascode's drain is x.
 set gm_drain [strip $gm_x $gm_l 1 1]
-set x_column [expr {$gm_drain - 0.4}]
+set cas_source [strip $cas_x $cas_l 1 1]
+set x_column [strip $cas_x $cas_l 1 0]
 set x_low [expr {$n_top - 0.6}]
 via1 $gm_drain $x_low
-rect metal2 [expr {$x_column - 0.19}] [expr {$x_low - 0.16}] [expr {$gm_drain + 0.16}] [expr {$x_low + 0.16}]
+via1 $cas_source $x_low
+rect metal2 [expr {$cas_source - 0.16}] [expr {$x_low - 0.16}] [expr {$gm_drain + 0.16}] [expr {$x_low + 0.16}]
+via1 $x_column $x_low
 
 via1 $gm_x [expr {$gm_bottom - 0.355}]
 rect metal2 [expr {$gm_x - 0.16}] [expr {$ptap_y - 0.8}] [expr {$gm_x + 0.16}] [expr {$gm_bottom - 0.355}]
@@ -216,6 +231,57 @@ rect metal1 [expr {[gate $sink_x $sink_l 4 0] - $sink_l / 2.0 + 0.02}] [expr {$s
     [expr {[gate $sink_x $sink_l 4 3] + $sink_l / 2.0 - 0.02}] [expr {$sink_bottom - 0.16}]
 via1 $sink_x [expr {$sink_bottom - 0.355}]
 rect metal2 [expr {$sink_x - 0.16}] [expr {$ptap_y - 0.8}] [expr {$sink_x + 0.16}] [expr {$sink_bottom - 0.355}]
+
+# CASCODE BIAS
+# One metal1 strap under XMcd and XMcas carries ncas, with XMcd's drain dropped onto it. A
+# metal3 column takes ncas up to XMcb's drain, clear of the x column.
+set cas_bottom [expr {$n_mid - $cas_w / 2.0}]
+set cd_drain [strip $cd_x $cas_l 1 1]
+set ncas_column [expr {[strip $cas_x $cas_l 1 1] + 0.48}]
+rect metal1 [expr {[gate $cd_x $cas_l 1 0] - $cas_l / 2.0 + 0.02}] [expr {$cas_bottom - 0.39}] \
+    [expr {$ncas_column + 0.16}] [expr {$cas_bottom - 0.16}]
+rect metal1 [expr {$cd_drain - 0.13}] [expr {$cas_bottom - 0.39}] [expr {$cd_drain + 0.13}] [expr {$cas_bottom + 0.3}]
+set ncas_low [expr {$cas_bottom - 0.275}]
+via1 $ncas_column $ncas_low
+via2 $ncas_column $ncas_low
+set cb_drain [strip $cb_x $p_l 1 1]
+set ncas_high [expr {$p_mid - 1.0}]
+via1 $cb_drain $ncas_high
+via2 $ncas_column $ncas_high
+rect metal2 [expr {$ncas_column - 0.19}] [expr {$ncas_high - 0.16}] [expr {$cb_drain + 0.16}] [expr {$ncas_high + 0.16}]
+rect metal3 [expr {$ncas_column - 0.2}] $ncas_low [expr {$ncas_column + 0.2}] $ncas_high
+
+# SHIFT RESISTOR
+# XRsh sits left of the NMOS row with both free ends at the top. The end nearer XMcd takes
+# shift, the far end reaches the gnd track, which is carried left under XMcd and XMcas.
+set sh_seg [expr {double($sh_l) / $sh_segments}]
+set sh_head [expr {$sh_seg / 2.0 + 2.05}]
+set sh_x [expr {$n_left - 1.5 - 0.83 * ($sh_segments - 1) / 2.0 - 0.825}]
+set sh_via [expr {$n_mid + 0.3}]
+set sh_y [expr {round(($sh_via + 1.0 - $sh_head) / 0.005) * 0.005}]
+device sky130_fd_pr__res_high_po_0p35 xrsh $sh_x $sh_y l $sh_seg nx $sh_segments
+proc sh_head_x {k} {
+    global sh_x sh_segments
+    return [expr {$sh_x + ($k - ($sh_segments - 1) / 2.0) * 0.83}]
+}
+for {set k 0} {$k < $sh_segments - 1} {incr k} {
+    if {$k % 2 == 0} {
+        set y0 [expr {$sh_y - $sh_head}]
+    } else {
+        set y0 [expr {$sh_y + $sh_head - 0.4}]
+    }
+    rect metal1 [expr {[sh_head_x $k] - 0.125}] $y0 [expr {[sh_head_x [expr {$k + 1}]] + 0.125}] [expr {$y0 + 0.4}]
+}
+set sh_near [sh_head_x [expr {$sh_segments - 1}]]
+set sh_far [sh_head_x 0]
+set cd_source [strip $cd_x $cas_l 1 0]
+via1 $sh_near $sh_via
+via1 $cd_source $sh_via
+rect metal2 [expr {$sh_near - 0.16}] [expr {$sh_via - 0.16}] [expr {$cd_source + 0.16}] [expr {$sh_via + 0.16}]
+via1 $sh_far $sh_via
+rect metal2 [expr {$sh_far - 0.16}] [expr {$gnd_track - 0.16}] [expr {$sh_far + 0.16}] [expr {$sh_via + 0.16}]
+rect metal2 [expr {$sh_far - 0.16}] [expr {$gnd_track - 0.16}] \
+    [expr {[strip $dn1_x $gm_l 1 0] + 0.16}] [expr {$gnd_track + 0.16}]
 
 # SOURCE RESISTOR
 # XRs sits in its own n-well ring on vin, right of the PMOS row. Its top head and the

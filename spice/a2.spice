@@ -2,9 +2,18 @@
 .subckt a2 vin gnd in out nb pb rf
 
 * TRANSCONDUCTANCE STAGE
-XMgm x in gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ half of A1's diode, 6 to 11 uA
+XMgm xs in gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ half of A1's diode, 6 to 11 uA
+* XMgm's own output conductance pulls x toward ground, so x lagged VIN by 0.08 at ss_cold and
+* the gate carried that share at 5 MHz. The cascode refers x to VIN through XRf alone.
+XMcas x ncas xs gnd sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as tall as XMgm, so the gate straps line up
 * A fixed 4 uA into x keeps the gate from resting low while A1 is still starting.
 XMx x pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=9.2 ps=9.2 $ two pb units, 4 uA
+
+* CASCODE BIAS
+* ncas sits 0.2 V above a VGS at half the cascode's density, which leaves XMgm about 0.17 V of VDS.
+XMcb ncas pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pb unit, 2 uA
+XMcd ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMcas
+XRsh shift gnd gnd sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, ten drawn segments of 10 um
 
 * TRANSIMPEDANCE STAGE
 * The output conductance is about the output devices' gm through the feedback loop, not 1/RF.

@@ -1,8 +1,8 @@
 # DEVICE SIZES
 # Widths are per finger, as the generators take them.
-set gm_w 3          ;# XMgm
+set gm_w 3.6        ;# XMgm
 set gm_l 1
-set cas_w 3         ;# XMcas and XMcd
+set cas_w 3         ;# XMcas, four fingers, and XMcd
 set cas_l 0.5
 set x_w 4           ;# XMx, two fingers
 set x_l 1
@@ -12,7 +12,7 @@ set sink_w 2        ;# XMsink, four fingers
 set sink_l 2
 set rs_l 1.7        ;# XRs
 set sh_segments 10  ;# XRsh, series segments summing to sh_l
-set sh_l 100
+set sh_l 150
 set rf_segments 10  ;# XRf, series segments summing to rf_l
 set rf_l 85
 
@@ -101,8 +101,8 @@ set mp_list [list $mp1_x $mp2_x $mp3_x $mp4_x]
 set sink_x [expr {($mp2_x + $mp3_x) / 2.0}]
 set gm_x [expr {$sink_x - [half $sink_l 4] - $gap - [half $gm_l 1]}]
 set dn1_x [expr {$gm_x - 2 * [half $gm_l 1] - $gap}]
-set cas_x [expr {$dn1_x - [half $gm_l 1] - $gap - [half $cas_l 1]}]
-set cd_x [expr {$cas_x - 2 * [half $cas_l 1] - $gap}]
+set cas_x [expr {$dn1_x - [half $gm_l 1] - $gap - [half $cas_l 4]}]
+set cd_x [expr {$cas_x - [half $cas_l 4] - $gap - [half $cas_l 1]}]
 set dn2_x [expr {$sink_x + [half $sink_l 4] + $gap + [half $sink_l 1]}]
 
 set n_y 0
@@ -116,7 +116,7 @@ set p_mid [expr {$p_y - 0.18}]
 set p_top [expr {$p_mid + $p_wmin / 2.0}]
 
 mos nfet xmcd $cd_x $n_y $cas_w $cas_l 1 0
-mos nfet xmcas $cas_x $n_y $cas_w $cas_l 1 0
+mos nfet xmcas $cas_x $n_y $cas_w $cas_l 4 0
 mos nfet dn1 $dn1_x $n_y $gm_w $gm_l 1 0
 mos nfet xmgm $gm_x $n_y $gm_w $gm_l 1 0
 mos nfet xmsink $sink_x $n_y $sink_w $sink_l 4 0
@@ -215,15 +215,20 @@ foreach k {1 3} {
 }
 
 # NMOS GATES
-# XMgm's drain joins the cascode's source over the dummy. The cascode's drain is x.
+# XMgm's drain joins the cascode's outer and middle strips over the dummy on one metal2 run.
+# The cascode's two drain strips are x, on a second run lower down.
 set gm_drain [strip $gm_x $gm_l 1 1]
-set cas_source [strip $cas_x $cas_l 1 1]
-set x_column [strip $cas_x $cas_l 1 0]
 set x_low [expr {$n_top - 0.6}]
+set x_cas [expr {$n_mid + 0.15}]
 via1 $gm_drain $x_low
-via1 $cas_source $x_low
-rect metal2 [expr {$cas_source - 0.16}] [expr {$x_low - 0.16}] [expr {$gm_drain + 0.16}] [expr {$x_low + 0.16}]
-via1 $x_column $x_low
+foreach k {0 2 4} {
+    via1 [strip $cas_x $cas_l 4 $k] $x_low
+}
+rect metal2 [expr {[strip $cas_x $cas_l 4 0] - 0.16}] [expr {$x_low - 0.16}] [expr {$gm_drain + 0.16}] [expr {$x_low + 0.16}]
+set x_column [strip $cas_x $cas_l 4 3]
+via1 [strip $cas_x $cas_l 4 1] $x_cas
+via1 $x_column $x_cas
+rect metal2 [expr {[strip $cas_x $cas_l 4 1] - 0.16}] [expr {$x_cas - 0.16}] [expr {$x_column + 0.16}] [expr {$x_cas + 0.16}]
 
 via1 $gm_x [expr {$gm_bottom - 0.355}]
 rect metal2 [expr {$gm_x - 0.16}] [expr {$ptap_y - 0.8}] [expr {$gm_x + 0.16}] [expr {$gm_bottom - 0.355}]
@@ -237,7 +242,7 @@ rect metal2 [expr {$sink_x - 0.16}] [expr {$ptap_y - 0.8}] [expr {$sink_x + 0.16
 # metal3 column takes ncas up to XMcb's drain, clear of the x column.
 set cas_bottom [expr {$n_mid - $cas_w / 2.0}]
 set cd_drain [strip $cd_x $cas_l 1 1]
-set ncas_column [expr {[strip $cas_x $cas_l 1 1] + 0.48}]
+set ncas_column [expr {[strip $cas_x $cas_l 4 4] + 0.48}]
 rect metal1 [expr {[gate $cd_x $cas_l 1 0] - $cas_l / 2.0 + 0.02}] [expr {$cas_bottom - 0.39}] \
     [expr {$ncas_column + 0.16}] [expr {$cas_bottom - 0.16}]
 rect metal1 [expr {$cd_drain - 0.13}] [expr {$cas_bottom - 0.39}] [expr {$cd_drain + 0.13}] [expr {$cas_bottom + 0.3}]
@@ -335,8 +340,8 @@ via1 $x_last $x_track
 rect metal2 [expr {min($x_column, [strip $mx_x $x_l 2 1]) - 0.19}] [expr {$x_track - 0.16}] \
     [expr {$x_last + 0.16}] [expr {$x_track + 0.16}]
 via2 $x_column $x_track
-via2 $x_column $x_low
-rect metal3 [expr {$x_column - 0.2}] $x_low [expr {$x_column + 0.2}] $x_track
+via2 $x_column $x_cas
+rect metal3 [expr {$x_column - 0.2}] $x_cas [expr {$x_column + 0.2}] $x_track
 
 # PORTS
 set ports {}

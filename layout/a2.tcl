@@ -1,6 +1,6 @@
 # DEVICE SIZES
 # Widths are per finger, as the generators take them.
-set gm_w 3.6        ;# XMgm
+set gm_w 3.3        ;# XMgm
 set gm_l 1
 set cas_w 3         ;# XMcas, four fingers, and XMcd
 set cas_l 0.5

@@ -2,11 +2,11 @@
 .subckt a2 vin gnd in out nb pb rf
 
 * TRANSCONDUCTANCE STAGE
-XMgm xs in gnd gnd sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.6 of A1's diode, 6 to 13 uA
+XMgm xs in gnd gnd sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 0.55 of A1's diode, 6 to 13 uA
 * XMgm's own output conductance pulls x toward ground, so x lagged VIN by 0.08 at ss_cold and
 * the gate carried that share at 5 MHz. The cascode refers x to VIN through XRf alone.
 * Under the cascode XMgm loses the extra current that a large VDS gave it, and A2 no longer
-* reached the no-load gate level at ff_hot. XMgm is 0.6 of A1's diode for that reason.
+* reached the no-load gate level at ff_hot. XMgm is 0.55 of A1's diode for that reason.
 XMcas x ncas xs gnd sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=13.2 ps=13.2 $ wide, so its VGS stays low at 13 uA
 * A fixed 4 uA into x keeps the gate from resting low while A1 is still starting.
 XMx x pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=9.2 ps=9.2 $ two pb units, 4 uA

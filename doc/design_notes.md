@@ -64,6 +64,14 @@ These notes keep every design failure met while bringing Gilrest up, with its ca
 
 None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of its limit at ff_hot and weakens the peer rows that the specification is about. The half-current error amplifier and A1 add 3 to 4 mV of error at 10 mA.
 
+**A2's VIN share came from node x.** At ss_cold the conductive share at 5 MHz was 0.082 against 0.05. Probing the held gate on copies of vin_share (ss_cold, 1.75 V, extracted A2) put A2's output devices at +0.086 of G, the sink and XRf at -0.011 and -0.012, and A_N through C_FB at about +0.02. The cause sat one node back: x followed only 0.918 of VIN, because XMgm's own output conductance (0.55 uS), the pb ripple through XMx and a1o's ripple pulled it toward ground against XRf's 10.5 uS. XMgm is now cascoded, with a 2 uA bias of its own, so x is referred to VIN through XRf alone. The share is 0.015, 0.045 and 0.002 at tt, ss_cold and ff_hot. Two variants were dropped on the way. A long XMgm (w 12, l 4) gave 0.086, since its capacitance raised a1o's share. A cascode gate on nb left XMgm in triode.
+
+**The first cascode took A2's upper swing.** A narrow cascode squeezed XMgm to 0.135 V of VDS, and VOUT with no load at ff_hot went to 1.95 V. The cascode is four 3 um fingers, its gate sits 0.3 V above a diode through 150 kOhm, and XMgm is 0.55 of A1's diode, since under the cascode it lost the extra current that a large VDS had given it (no-load VOUT at ff_hot 1.514 to 1.558 V at 0.6 and 1.5055 V at 0.55). At 0.6 the chain gain also rose past 40 dB at tt.
+
+**The cascode's capacitance on x over-cancels.** With x trailing VIN in quadrature, A2 adds 30 to 70 fF of negative capacitance at the gate, most at ss_cold, and the cancellation rose by 0.07 to 0.17, past the bound of one at tt and 1.95 V and at ss_cold.
+
+**A soft-start did not bring weak-bias VOUT under 1.515 V** (fourth attempt under ibias_safe). A pfet copy of pb (0.25 uA) charged a MIM from ss to VIN after bias-good, and ss drove a series switch under the error amplifier's non-inverting input. The ramp took 5.8 us at full bias and 9.2 us at half bias at tt, and the start-up row held (34.6 us at tt), but the weak-bias peak did not move (1.5335 V at tt, 1.5724 V at ff_hot, against 1.5312 and 1.5714 V without it). With VOUT forced to 1.5 V at no load and the error amplifier at its low end, the highest gate level A2 can reach falls about 30 mV for every 10 % of bias. Below about 1.4 uA at tt, 1.1 uA at ss_cold and 1.7 uA at ff_hot the pass device then carries more than the divider's 10 uA, and VOUT climbs in steady state (1.5096 V at 200 us and 1.5311 V at 1 ms with 1.2 uA at tt). So the fault is A2's upper swing at low bias, not a slew, and no ramp on the reference can mend it. A bias-good that releases later cannot either, because at ff_hot the window (1.7 to 2 uA) is narrower than the spread of any threshold. The soft-start did not land. Its series switches also put VIN into the tail through their gates. With 20/0.5 switches the PSR at 10 MHz fell from -68.1 to -64.8 dB at tt, and with the larger input pair the worst PSR fell to -44 dB, which is one more reason to leave them out. The cascoded A2 lowered the reach further: the models configuration's bench gives 1.5136, 1.5437 and 1.6026 V at ss_cold, tt and ff_hot (IBIAS 0.6 to 0.9 uA).
+
 ## Benches and operating points
 
 **The replay's VIN was a sawtooth.** PULSE with zero width and a period of rise plus fall rose for 250 ns, held and then dropped 40 mV in one step, an ideal edge that set the replay's peak deviation. The fixture now writes the ripple as a repeating PWL triangle. Its waveform was checked once: 1.780 to 1.820 V at VIN 1.8 V, crossing 1.81 V at 688 and 812 ns in the second period, as a 2 MHz triangle does.
@@ -107,6 +115,16 @@ None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of i
 **The gate pull-up at L = 50 um had no model.** The kit's pfet_01v8 bins stop at L = 20 um, so the pull-up is two 20 um devices in series.
 
 **VIN ripple on the bias lines.** The 50 fF across the IBIAS source puts VIN ripple into every mirrored current (finding R5). Each line has two RC sections, a low-impedance first one and a high-impedance second one, which give more loss at 1 MHz than equal sections for the same settling time (17 us at tt). The PMOS lines' resistors and capacitors are referred to VIN, and the sinks take their gate from the input diode so that their drains cannot couple into nb.
+
+**The replay's spikes are A_N clipping after each load step.** VOUT showed spikes of 0.2 to 0.9 mV through the replay at tt. They stayed at the same instants with a maximum step of 1 ns and with reltol 1e-4 (deviation 8.64, 8.642 and 8.644 mV), so they are not the solver's. Probing every inner node put their start on an_out. An upward load step lowers the gate by 125 mV (2 to 10 mA) or 440 mV (0 to 10 mA), and A_N's AC-coupled input follows it. A_N's follower carries only 2 of the 6 input units' current, so about 30 mV of downward input cuts it off, x rises to VIN and an_out falls to ground. Its input then recovers through the 1 MOhm bias with 1.5 us time constant, and while it recovers each crest of the 2 MHz ripple brings A_N back for 100 to 300 ns. an_out then swings 1.4 V in about 50 ns and C_FB kicks the gate by about 30 mV, which is the spike. In the 20 us replay A_N was out for 32 % of the 10 mA time. With a 500 kOhm or 300 kOhm bias the outage fell to 19 and 13 % and the spikes from 20 to 13 and 9, but the PSR at 1 MHz fell from -64.5 to -61.7 and -59.2 dB (schematic A_N, scratch configuration), and the mend is not there. A follower with a larger standing current, through a sink at its source, would give about three times the range, but it moves an_out's rest level and with it C_FB's MOS part and the cancellation, so it belongs with the sizing of C_FB after assembly. The item stays open in the pending list.
+
+**The operating-point fallback ran 400 us where 120 us suffices.** Every AC analysis solves its operating point again, and vin_share at ss_cold ran eleven 400 us fallback transients, about 2 minutes a run. With 120 us, vin_share and dc printed every digit the same at ss_cold and ff_hot (scratch configuration), so the fallback is 120 us and the run takes 2.6 times less.
+
+**One time written twice.** At ff_hot the short bench's step collapsed near 129 us below the printed time resolution, so wrdata wrote one time twice with two values and settle.py refused the record. The short and start-up benches put their record on the 20 ns grid with linearize before writing it.
+
+**make deps failed on a distribution's Python.** pip refuses to install into an externally managed interpreter. make deps now creates a virtual environment under build/venv and every project script runs from it.
+
+**VOUT shorted to ground.** The short bench holds VOUT through 50 mOhm for 60 us from 10 mA. The loop drives the gate to its floor, the pass array gives 94 to 108 mA on the first release's circuit, and after the release the 1 uF charges at that current with no overshoot. No current limit is added, because charging the 1 uF within the start-up row needs about 50 mA.
 
 ## Model
 

@@ -2,7 +2,7 @@
 * Diffusion estimate for every MOS: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*ceil(nf/2).
 
 * INPUT DIODE
-xdiode_n ibias ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA at the nb density of 1 uA/um
+xdiode_n ibias ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2.9 l=2 nf=1 ad=0.84 as=0.84 pd=6.38 ps=6.38 $ 2 uA at the VGS of a 2/1 unit, L 2 for flicker
 
 * NB FILTER
 * VIN ripple reaches the diode through the 50 fF across the IBIAS source, worst at 1 MHz after
@@ -24,7 +24,7 @@ xcap_n2 gnd nb gnd gnd sky130_fd_pr__nfet_01v8 w=24 l=10 nf=2 ad=6.96 as=6.96 pd
 * PB BRANCH
 * The sinks take their gate from the input diode, not from nb, so that their drains, which
 * follow VIN, cannot couple into the nb line.
-xsink_p pdiode ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA copy of the input
+xsink_p pdiode ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2.9 l=2 nf=1 ad=0.84 as=0.84 pd=6.38 ps=6.38 $ 2 uA copy of the input
 xdiode_p pdiode pdiode vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA at the pb density of 0.5 uA/um
 
 * PB FILTER
@@ -48,7 +48,7 @@ xcap_p2 vin pb vin vin sky130_fd_pr__pfet_01v8 w=28 l=10 nf=2 ad=8.12 as=8.12 pd
 * below VIN and pc tracks the cascode threshold, body effect included.
 xres_drop vin csource vin sky130_fd_pr__res_high_po w=0.35 l=125 $ 0.25 V at 2 uA
 xcascode csource cdiode cdiode vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=0.5 cascode at the pb density
-xsink_c cdiode ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA copy of the input
+xsink_c cdiode ibias gnd gnd sky130_fd_pr__nfet_01v8 w=2.9 l=2 nf=1 ad=0.84 as=0.84 pd=6.38 ps=6.38 $ 2 uA copy of the input
 
 * PC FILTER
 xres_c1 cdiode c1 vin sky130_fd_pr__res_high_po w=0.35 l=100 $ 400 kOhm, pc only steers a cascode

@@ -10,5 +10,5 @@ XRbot3 bot2 bot3 gnd sky130_fd_pr__res_high_po w=0.35 l=30
 XRbot4 bot3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=30
 
 * FEED-FORWARD
-XCff vout fb sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, zero near 2 MHz with XRtop
+XCff vout fb sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, zero near 540 kHz with XRtop
 .ends fbdiv

@@ -1,10 +1,17 @@
 * NMOS-input folded-cascode error amplifier
-.subckt ota vin gnd inp inn out nb pb pc
+.subckt ota vin gnd inp inn out nb pb pc ss
+* Diffusion estimate for every MOS: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*ceil(nf/2).
 
 * TAIL AND INPUT PAIR
+* The pair is sized for flicker noise and offset, 500 um2 a side in weak inversion. It puts
+* about 1.2 pF on fb, which sets the size of the divider's C_FF.
 XMtail tail nb gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.5 as=3.5 pd=6.9 ps=6.9 $ 10 uA for the pair, 2 uA from the cascode bias
-XMinp drainn inp tail gnd sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=21.2 $ 10 um2 for offset, gm/ID near 20
-XMinn drainp inn tail gnd sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=21.2 $ matched to XMinp
+XMinp drainn inp sinp gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ 0.025 uA/um, weak inversion
+XMinn drainp inn sinn gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ matched to XMinp
+
+* SOFT-START SWITCHES
+XMss sinp ss tail gnd sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ soft-start switch, deep triode once ss reaches VIN
+XMssd sinn vin tail gnd sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ matched, always on
 
 * INPUT CASCODES
 * The fold nodes follow VIN. Without these, VIN ripple reaches the VREF pin through the input
@@ -20,20 +27,24 @@ XMcasdio ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 XRshift shift tail gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.2 V at 2 uA
 
 * FOLDING SOURCES
-XMsrcp foldp pb vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=12.9 ps=12.9 $ 10 uA, input plus branch
-XMsrcn foldn pb vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=12.9 ps=12.9 $ matched to XMsrcp
+* L 3 for area. The longer channel's higher threshold takes 5 times the width of the L 1
+* pb diode's density to carry the same current.
+XMsrcp foldp pb vin vin sky130_fd_pr__pfet_01v8 w=106 l=3 nf=8 ad=30.7 as=30.7 pd=108.3 ps=108.3 $ 318 um2
+XMsrcn foldn pb vin vin sky130_fd_pr__pfet_01v8 w=106 l=3 nf=8 ad=30.7 as=30.7 pd=108.3 ps=108.3 $ matched to XMsrcp
 
 * CASCODES
 XMcasp out pc foldp vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 5 uA branch
 XMcasn dio pc foldn vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to XMcasp
 
 * MIRROR LOAD
-* The output rests at the mirror's VGS, the level A1's input device expects.
-XMdio dio dio gnd gnd sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ 5 uA at gm/ID near 12
-XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ matched to XMdio
+* The output rests at the mirror's VGS, which must equal that of A1's 2.5/0.5 input device. A
+* long nfet has a lower threshold than an L 0.5 one, so at the same VGS it runs at a narrower
+* W/L and a lower gm/ID (near 12 against 16), which cuts its flicker twice over.
+XMdio dio dio gnd gnd sky130_fd_pr__nfet_01v8 w=11.5 l=8 nf=2 ad=3.3 as=3.3 pd=12.1 ps=12.1 $ 92 um2, VGS of A1's input
+XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=11.5 l=8 nf=2 ad=3.3 as=3.3 pd=12.1 ps=12.1 $ matched to XMdio
 
 * GAIN SETTING
 * The output sits at the diode's level when balanced, so this resistor carries no DC current
-* and holds the gain near 30 dB, which keeps the whole chain at 36 to 40 dB.
-XRgain out dio gnd sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kOhm
+* and holds the gain near 22 dB, which keeps the whole chain at 36 to 40 dB.
+XRgain out dio gnd sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kOhm
 .ends ota

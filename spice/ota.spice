@@ -10,8 +10,8 @@ XMinp drainn inp sinp gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 
 XMinn drainp inn sinn gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ matched to XMinp
 
 * SOFT-START SWITCHES
-XMss sinp ss tail gnd sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ soft-start switch, deep triode once ss reaches VIN
-XMssd sinn vin tail gnd sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ matched, always on
+XMss sinp ss tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ soft-start switch, deep triode once ss reaches VIN
+XMssd sinn vin tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, always on
 
 * INPUT CASCODES
 * The fold nodes follow VIN. Without these, VIN ripple reaches the VREF pin through the input

@@ -10,6 +10,8 @@ XMinp drainn inp sinp gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 
 XMinn drainp inn sinn gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ matched to XMinp
 
 * SOFT-START SWITCHES
+* Minimum length and small width, because VIN on their gates reaches the tail, and the pair's
+* gate capacitance against VREF's 10 kOhm source turns that into a differential error.
 XMss sinp ss tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ soft-start switch, deep triode once ss reaches VIN
 XMssd sinn vin tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, always on
 

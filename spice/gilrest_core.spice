@@ -5,7 +5,7 @@
 xbias vin gnd ibias nb pb pc bias
 
 * MAIN LOOP
-xota vin gnd vref fb_amp eo nb pb pc vin ota
+xota vin gnd vref fb_amp eo nb pb pc ota
 xa1 vin gnd eo a1o nb pb pc a1
 xa2 vin gnd a1o gate nb pb a2_rf a2
 xpass vin gate vout pass

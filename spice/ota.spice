@@ -1,19 +1,13 @@
 * NMOS-input folded-cascode error amplifier
-.subckt ota vin gnd inp inn out nb pb pc ss
+.subckt ota vin gnd inp inn out nb pb pc
 * Diffusion estimate for every MOS: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*ceil(nf/2).
 
 * TAIL AND INPUT PAIR
 * The pair is sized for flicker noise and offset, 500 um2 a side in weak inversion. It puts
 * about 1.2 pF on fb, which sets the size of the divider's C_FF.
 XMtail tail nb gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.5 as=3.5 pd=6.9 ps=6.9 $ 10 uA for the pair, 2 uA from the cascode bias
-XMinp drainn inp sinp gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ 0.025 uA/um, weak inversion
-XMinn drainp inn sinn gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ matched to XMinp
-
-* SOFT-START SWITCHES
-* Minimum length and small width, because VIN on their gates reaches the tail, and the pair's
-* gate capacitance against VREF's 10 kOhm source turns that into a differential error.
-XMss sinp ss tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ soft-start switch, deep triode once ss reaches VIN
-XMssd sinn vin tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, always on
+XMinp drainn inp tail gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ 0.025 uA/um, weak inversion
+XMinn drainp inn tail gnd sky130_fd_pr__nfet_01v8 w=200 l=2.5 nf=20 ad=58 as=58 pd=206 ps=206 $ matched to XMinp
 
 * INPUT CASCODES
 * The fold nodes follow VIN. Without these, VIN ripple reaches the VREF pin through the input
@@ -27,6 +21,10 @@ XMcasinp foldp ncas drainp gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 XMcasbias ncas pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA off pb
 XMcasdio ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ cascode density
 XRshift shift tail gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.2 V at 2 uA
+* XMcasbias's drain junction puts VIN ripple on ncas, which is 125 kOhm to the tail, and the
+* input cascodes pass it to the pair's drains. The pair's gate-drain capacitance then couples it
+* into VREF's 10 kOhm source but not into fb, which C_FF holds, so it reaches eo as a difference.
+XCncas gnd ncas gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 0.8 pF, ncas near 1.5 V
 
 * FOLDING SOURCES
 * L 3 for area. The longer channel's higher threshold takes 5 times the width of the L 1

@@ -24,7 +24,7 @@ AN_FORWARD = (1e6, 1e8)
 # The blocks held at the operating point. Each port is held by a source named vh_BLOCK_PORT.
 BLOCKS = {
     "ota": {"ports": {"inp": "vref", "inn": "fb", "out": "eo"}, "bias": True,
-            "line": "xota_dut vin_ota 0 h_ota_inp h_ota_inn h_ota_out nb_ota pb_ota pc_ota vin_ota ota",
+            "line": "xota_dut vin_ota 0 h_ota_inp h_ota_inn h_ota_out nb_ota pb_ota pc_ota ota",
             "drive": ["inn", "out", "vin"]},
     "a1": {"ports": {"in": "eo", "out": "a1o"}, "bias": True,
            "line": "xa1_dut vin_a1 0 h_a1_in h_a1_out nb_a1 pb_a1 pc_a1 a1",

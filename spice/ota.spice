@@ -21,9 +21,10 @@ XMcasinp foldp ncas drainp gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 XMcasbias ncas pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA off pb
 XMcasdio ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ cascode density
 XRshift shift tail gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.2 V at 2 uA
-* XMcasbias's drain junction puts VIN ripple on ncas, which is 125 kOhm to the tail, and the
-* input cascodes pass it to the pair's drains. The pair's gate-drain capacitance then couples it
-* into VREF's 10 kOhm source but not into fb, which C_FF holds, so it reaches eo as a difference.
+* XMcasbias's drain junction and gate-drain capacitance put VIN ripple on ncas, 125 kOhm above
+* the tail, and the input cascodes pass it to the pair's drains. The pair's gate-drain
+* capacitance then couples it into VREF's 10 kOhm source but not into fb, which C_FF holds, so
+* it reaches eo as a difference.
 XCncas gnd ncas gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 0.8 pF, ncas near 1.5 V
 
 * FOLDING SOURCES

@@ -32,6 +32,8 @@ XCncas gnd ncas gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.
 * pb diode's density to carry the same current.
 XMsrcp foldp pb vin vin sky130_fd_pr__pfet_01v8 w=106 l=3 nf=8 ad=30.7 as=30.7 pd=108.3 ps=108.3 $ 318 um2
 XMsrcn foldn pb vin vin sky130_fd_pr__pfet_01v8 w=106 l=3 nf=8 ad=30.7 as=30.7 pd=108.3 ps=108.3 $ matched to XMsrcp
+* pb holds the folding sources to VIN at 5 MHz, where the bias line's own filter is far away.
+XCpb vin pb vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 0.6 pF to VIN
 
 * CASCODES
 XMcasp out pc foldp vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 5 uA branch
@@ -40,9 +42,11 @@ XMcasn dio pc foldn vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6
 * MIRROR LOAD
 * The output rests at the mirror's VGS, which must equal that of A1's 2.5/0.5 input device. A
 * long nfet has a lower threshold than an L 0.5 one, so at the same VGS it runs at a narrower
-* W/L and a lower gm/ID (near 12 against 16), which cuts its flicker twice over.
-XMdio dio dio gnd gnd sky130_fd_pr__nfet_01v8 w=11.5 l=8 nf=2 ad=3.3 as=3.3 pd=12.1 ps=12.1 $ 92 um2, VGS of A1's input
-XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=11.5 l=8 nf=2 ad=3.3 as=3.3 pd=12.1 ps=12.1 $ matched to XMdio
+* W/L and a lower gm/ID (near 12 against 16), which cuts its flicker twice over. L 8 cut the
+* noise further but put the mirror's pole near 10 MHz at ss_cold, where it no longer cancelled
+* the fold nodes' common-mode VIN current at 5 MHz, and the gain over the peer fell to 2 dB.
+XMdio dio dio gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=5.6 nf=2 ad=2.3 as=2.3 pd=8.6 ps=8.6 $ 45 um2, VGS of A1's input
+XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=5.6 nf=2 ad=2.3 as=2.3 pd=8.6 ps=8.6 $ matched to XMdio
 
 * GAIN SETTING
 * The output sits at the diode's level when balanced, so this resistor carries no DC current

@@ -254,6 +254,105 @@ plan, also without simulation.
        matched poly resistor, at four times the old area. The extracted
        gain spreads from 2.84 to 3.04 (three attempts in the design notes).
      - ``an_gain`` with 20 samples (row an_gain_mismatch)
+   * - R32
+     - Worst corner, 1 kHz. The output noise was 1259 nV/rtHz at tt and
+       1400 at ff_hot, 98.5 % from the error amplifier's flicker (an input
+       pair of 10 um2 a side and a 1.25 um2 mirror). Cutting only the
+       amplifier 25 times would still leave about 300 nV/rtHz at the worst
+       corner, because the rest of the circuit holds about 150.
+     - serious
+     - Input pair of 500 um2 a side in weak inversion, folding sources of
+       318 um2 at L 3, mirror of 45 um2 at A1's VGS, and the bias diode and
+       its sinks at L 2. No VREF filter. 176, 165 and 231 nV/rtHz and 22.4,
+       20.0 and 28.3 uV at tt, ss_cold and ff_hot.
+     - ``noise`` (rows noise_1k_nv and noise_band_uv)
+   * - R33
+     - ss_cold, 10 mA. A long mirror rests higher than A1's input expects,
+       the larger pair loads fb with about 1 pF against C_FF, and its gm
+       adds chain gain, so the 10 mA margin falls toward 45 degrees.
+     - serious
+     - The mirror is a long device at the same VGS as A1's input (no level
+       shift, A1 unchanged). C_FF is 9.8 pF, so the divider keeps its lead.
+       XRgain is 230 kOhm. The chain spreads 35.8 to 43.9 dB and the worst
+       10 mA margin is 48.3 degrees at ss_cold.
+     - ``loop`` (pm_10ma), ``a2_gate`` (chain_gain, pending), ``dc``
+       (accuracy, worst sample 1.4866 V against 1.4648 V before)
+   * - R34
+     - ff_hot and tt, no load, IBIAS held at 0.6 to 0.9 uA. VOUT peaked at
+       1.571 and 1.531 V.
+     - serious
+     - A soft-start on the error amplifier's reference side was built and
+       did not move the peak. The runs showed that below about 70 % of the
+       bias at tt and 85 % at ff_hot A2 cannot lift the gate to the
+       no-load level, so VOUT climbs in steady state and no ramp can mend
+       it. The soft-start did not land; the row stays pending (1.600 V at
+       ff_hot) until A2's upper swing is made to hold at low bias.
+     - ``ibias_absent`` (row ibias_safe, pending)
+   * - R36
+     - ss_cold, 5 MHz. The gate's conductive VIN share through A2 was 0.082
+       at 1.75 V, judged at tt only, and 5.9 to 11.6 dB of peer gain under
+       mismatch at tt.
+     - serious
+     - XMgm's own output conductance and the pb ripple pulled A2's node x
+       off VIN. XMgm is cascoded, so x follows VIN through XRf alone. The
+       share is 0.007 at tt and 0.022 at ff_hot, and 0.0014 to 0.015 over
+       20 samples at tt, where the peer gain now holds (7.9 to 14.2 dB).
+       At ss_cold it reads 0.166, since the quiet error amplifier's slower
+       pole there puts VIN through eo and a1o, and it stays pending.
+     - ``vin_share`` (rows a2_share_5m and a2_share_mismatch), ``peer``
+       (row peer_gain_mismatch)
+   * - R37
+     - VOUT shorted to ground had no bench.
+     - minor
+     - The short bench holds VOUT through 50 mOhm for 60 us from 10 mA and
+       releases it. No current limit is added, because the start-up row
+       needs about 50 mA to charge the 1 uF.
+     - ``short`` (row short_recovery)
+   * - R38
+     - tt, replay and load step. VOUT showed 0.2 to 2 mV spikes while the
+       inputs were steady.
+     - minor
+     - They stay with a 1 ns step and reltol 1e-4. A_N's follower carries 2
+       of 6 units, so an upward load step cuts A_N off for several
+       microseconds and each ripple crest brings it back with a kick through
+       C_FB. Not mended; it moves an_out's rest level and C_FB, which are
+       sized again with the assembled gate net.
+     - ``regulate`` on copies with every inner node saved (design notes);
+       pending item replay_spikes
+   * - R39
+     - A fresh machine whose python3 is the distribution's own. pip refused
+       to install into it and ``make deps`` failed.
+     - minor
+     - ``make deps`` creates build/venv and the project's scripts run from
+       it. .ci/run installs python3-venv.
+     - ``.ci/run`` on a clean clone
+   * - R40
+     - tt, 5 MHz, with the 500 um2 pair. The gain over the peer fell to
+       2.6 dB. VIN ripple on the input cascodes' gate (ncas, 125 kOhm above
+       the tail) reached the pair's drains, and the pair's gate-drain
+       capacitance turned it into a difference between VREF's 10 kOhm and
+       fb, which C_FF holds.
+     - serious
+     - An 0.8 pF MOS capacitor holds ncas. The gain over the peer is 9.6 dB
+       at tt.
+     - ``peer`` (row psr_peer_5m)
+   * - R41
+     - ss_cold, 5 MHz. An L 8 mirror put the error amplifier's pole near
+       10 MHz, where it no longer cancelled the fold nodes' common-mode VIN
+       current, and the gain over the peer there fell to 2 dB.
+     - serious
+     - Mirror at L 5.6, and a 0.6 pF MOS capacitor from pb to VIN at the
+       folding sources. 8.7 dB at ss_cold, with the noise still inside its
+       rows.
+     - ``peer`` (row peer_gain_corners), ``noise``
+   * - R42
+     - ss_cold, 1.8 and 1.95 V. With the cascoded A2 and the quiet error
+       amplifier the cancellation reads 1.54 and 1.26 against the bound of
+       one (0.985 before).
+     - serious
+     - Not mended. The A_N local loop keeps -7.6 dB of peak loop gain at
+       ss_cold. C_FB is sized again once the assembled gate net is known.
+     - ``vin_share`` (row cancellation_bound, pending), ``anloop``
 
 R17 to R23 came from a review of the first cut. R30 came from reading peer's worst mismatch sample. R24 to R27 came from a fresh
 reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,
@@ -261,7 +360,14 @@ reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,
 and R29 came from the runs themselves.
 
 The figures of R1 to R16 come from the first cut's run. The figures of R17
-onward come from ``signoff run signoff/gilrest.toml`` with A_N, C_FB, A2 and
+to R30 come from ``signoff run signoff/gilrest.toml`` with A_N, C_FB, A2 and
 the pass array extracted from their layouts, at tt, ss_cold and ff_hot. The
 planted fault of R4 is the fault an_inverting_input of the models
 configuration. The C_FF comparison of R14 ran on a copy with XCff removed.
+
+R32 to R34 came from a review of the second-release plan by a reader who had
+the specification, the plan and the first release's results and netlists.
+R36 to R39 came from the first release's results, and R40 to R42 from the
+runs of this release. Their figures come from ``signoff run
+signoff/gilrest.toml`` at commit 31c04d9, with A_N, C_FB, A2 and the pass
+array extracted, except where a row names a copy or a scratch run.

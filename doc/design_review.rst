@@ -263,7 +263,7 @@ plan, also without simulation.
      - serious
      - Input pair of 500 um2 a side in weak inversion, folding sources of
        318 um2 at L 3, mirror of 45 um2 at A1's VGS, and the bias diode and
-       its sinks at L 2. No VREF filter. 176, 165 and 231 nV/rtHz and 22.4,
+       its sinks at L 2. No VREF filter. 192, 165 and 231 nV/rtHz and 23.7,
        20.0 and 28.3 uV at tt, ss_cold and ff_hot.
      - ``noise`` (rows noise_1k_nv and noise_band_uv)
    * - R33

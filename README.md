@@ -1,6 +1,6 @@
 # Gilrest
 
-Gilrest is a 1.5 V low-dropout regulator IP on SKY130 for the pixel-readout and column-ADC supply of an image sensor. It runs from a DC-DC converter at 1.75 to 1.95 V, delivers up to 10 mA into a 1 uF off-chip capacitor, and rejects the converter's ripple from 1 to 10 MHz on 120 uA of quiescent current (tt), with 176 nV/rtHz of output noise at 1 kHz. A usual LDO loses rejection above its error amplifier's pole, because the pass gate follows only part of the ripple. Gilrest adds a negative capacitance at the pass gate: a non-inverting amplifier A_N (gain about +2.95) drives C_FB, whose top plate is on the gate, and so cancels most of the gate-drain and parasitic capacitance that holds the gate back.
+Gilrest is a 1.5 V low-dropout regulator IP on SKY130 for the pixel-readout and column-ADC supply of an image sensor. It runs from a DC-DC converter at 1.75 to 1.95 V, delivers up to 10 mA into a 1 uF off-chip capacitor, and rejects the converter's ripple from 1 to 10 MHz on 120 uA of quiescent current (tt), with 192 nV/rtHz of output noise at 1 kHz. A usual LDO loses rejection above its error amplifier's pole, because the pass gate follows only part of the ripple. Gilrest adds a negative capacitance at the pass gate: a non-inverting amplifier A_N (gain about +2.95) drives C_FB, whose top plate is on the gate, and so cancels most of the gate-drain and parasitic capacitance that holds the gate back.
 
 Every block is transistor-level SPICE on the 1.8 V devices of the kit. The negative-capacitance path (A_N, C_FB, A2 and the pass array) is drawn in Magic from the scripts in layout/ and is simulated from its extracted netlist in every whole-circuit bench; the bias, the error amplifier (OTA), A1, the gate pull-up and the feedback divider are simulated from their schematics. A Verilog-A model, fitted from the blocks at each corner, agrees with the transistors' PSR at 10 MHz within 0.8 dB. The IP has no digital logic, so there is no logic testbench, no reset test and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
@@ -61,7 +61,7 @@ The project's own rows hold the block budgets of the architecture, the design re
 
 | budget | limit | result over the corners | bench | from |
 |---|---|---|---|---|
-| output noise density at 1 kHz, 10 mA | at most 250 nV/rtHz | 165 (ss_cold) to 231 (ff_hot), 176 at tt | noise | extracted, .noise estimate |
+| output noise density at 1 kHz, 10 mA | at most 250 nV/rtHz | 165 (ss_cold) to 231 (ff_hot), 192 at tt | noise | extracted, .noise estimate |
 | output noise, 10 Hz to 100 kHz, 10 mA | at most 30 uV | 20.0 to 28.3 | noise | extracted, .noise estimate |
 | recovery after a 60 us short of VOUT | at most 50 us | 17.7 to 19.8 us | short | extracted |
 | VIN ripple on a mirrored bias current, 1 to 10 MHz | at most 1 %/V | 0.37 %/V at ff_hot | bias_ripple | schematic |

@@ -72,7 +72,7 @@ None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of i
 
 **A soft-start did not bring weak-bias VOUT under 1.515 V** (fourth attempt under ibias_safe). A pfet copy of pb (0.25 uA) charged a MIM from ss to VIN after bias-good, and ss drove a series switch under the error amplifier's non-inverting input. The ramp took 5.8 us at full bias and 9.2 us at half bias at tt, and the start-up row held (34.6 us at tt), but the weak-bias peak did not move (1.5335 V at tt, 1.5724 V at ff_hot, against 1.5312 and 1.5714 V without it). With VOUT forced to 1.5 V at no load and the error amplifier at its low end, the highest gate level A2 can reach falls about 30 mV for every 10 % of bias. Below about 1.4 uA at tt, 1.1 uA at ss_cold and 1.7 uA at ff_hot the pass device then carries more than the divider's 10 uA, and VOUT climbs in steady state (1.5096 V at 200 us and 1.5311 V at 1 ms with 1.2 uA at tt). So the fault is A2's upper swing at low bias, not a slew, and no ramp on the reference can mend it. A bias-good that releases later cannot either, because at ff_hot the window (1.7 to 2 uA) is narrower than the spread of any threshold. The soft-start did not land. Its series switches also put VIN into the tail through their gates. With 20/0.5 switches the PSR at 10 MHz fell from -68.1 to -64.8 dB at tt, and with the larger input pair the worst PSR fell to -44 dB, which is one more reason to leave them out. The cascoded A2 lowered the reach further: the models configuration's bench gives 1.5136, 1.5437 and 1.6026 V at ss_cold, tt and ff_hot (IBIAS 0.6 to 0.9 uA).
 
-**The error amplifier's flicker set the output noise.** The first release gave 1259 nV/rtHz at 1 kHz and 127 uV rms at tt, 98.5 % from the error amplifier (its 1.25 um2 output mirror alone 81 %, the 10 um2 pair 15 %). The pair is now 200/2.5 a side in weak inversion (500 um2, gm 134 uS), the folding sources 106/3 (318 um2) and the mirror 8/5.6. A long nfet has a lower threshold than an L 0.5 one, so the mirror rests at the VGS of A1's 2.5/0.5 input at a lower gm/ID (near 12 against 16), and A1 keeps its level without a level shift. In a device test at 5 uA an 11.5/8 mirror sat -6, -22 and +7 mV from A1's device at tt, ss_cold and ff_hot; the 8/5.6 mirror was not tested alone, and VOUT at 10 mA is 1.4924 to 1.4928 V over the corners (dc). The noise bench gives 176, 165 and 231 nV/rtHz and 22.4, 20.0 and 28.3 uV at tt, ss_cold and ff_hot, with the error amplifier at 56 % of the power. The pair puts about 1.2 pF on fb, so C_FF is 9.8 pF, which keeps the divider's pole below its zero.
+**The error amplifier's flicker set the output noise.** The first release gave 1259 nV/rtHz at 1 kHz and 127 uV rms at tt, 98.5 % from the error amplifier (its 1.25 um2 output mirror alone 81 %, the 10 um2 pair 15 %). The pair is now 200/2.5 a side in weak inversion (500 um2, gm 134 uS), the folding sources 106/3 (318 um2) and the mirror 8/5.6. A long nfet has a lower threshold than an L 0.5 one, so the mirror rests at the VGS of A1's 2.5/0.5 input at a lower gm/ID (near 12 against 16), and A1 keeps its level without a level shift. In a device test at 5 uA an 11.5/8 mirror sat -6, -22 and +7 mV from A1's device at tt, ss_cold and ff_hot; the 8/5.6 mirror was not tested alone, and VOUT at 10 mA is 1.4924 to 1.4928 V over the corners (dc). The noise bench gives 192, 165 and 231 nV/rtHz and 23.7, 20.0 and 28.3 uV at tt, ss_cold and ff_hot, with the error amplifier at 61 % of the power. The pair puts about 1.2 pF on fb, so C_FF is 9.8 pF, which keeps the divider's zero (540 kHz) below its pole.
 
 **Once the amplifier was quiet, the bias diode limited the noise.** Its flicker reaches VOUT through pb and A1's current source, 45 % of the 1 kHz noise at ff_hot. The diode and its two sinks are 2.9/2 at the VGS of the old 2/1 unit, which took ff_hot from 268 to 219 nV/rtHz and moves the nb currents by -5 % at ss_cold.
 

@@ -83,7 +83,7 @@ The project's own rows hold the block budgets of the architecture, the design re
 | the gain over the peer with mismatch, 20 fixed-seed samples a corner | at least 6 dB | 7.9 to 14.2 dB at tt, 2.3 to 13.1 at ss_cold, 5.3 to 7.5 at ff_hot, 20 of 60 under 6 | peer | extracted |
 | VOUT with IBIAS absent, weak or late, no load | at most 1.515 V | 1.499 (ss_cold) to 1.600 V (ff_hot), missed at tt and ff_hot | ibias_absent | extracted |
 
-The short bench also prints the current while VOUT is shorted: 94 mA at ss_cold, 97 mA at tt and 108 mA at ff_hot (no current limit, see the design review).
+The short bench also prints the current while VOUT is shorted: 97 mA at tt, 104 mA at ss_cold and 95 mA at ff_hot (no current limit, see the design review).
 
 Each drawn block has its own analog configuration, which runs Magic's DRC, Netgen's LVS and extraction on its layout and judges one row on the extracted netlist at tt, ss_cold and ff_hot:
 
@@ -100,16 +100,16 @@ Only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN: every miss is l
 
 ## Model
 
-model/gilrest.va writes each block as the admittances that its bench measures with every port held at the regulated operating point: the error amplifier, A1, A2 and A_N as transconductances with their poles, output and VIN admittances, the pass device as a square law matched to its gm and gds with C_GS, C_GD and C_P, C_FB, the divider with C_FF, and the output network. The bench `model` (tools/model_bench.py) finds the operating point at 10 mA, holds each block alone at it through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, compiles the model with OpenVAF and prints its PSR at 10 MHz beside the transistors' and its replay deviation (8.37 mV at tt, against 8.64 mV from regulate). `make model-records` runs the model's PSR sweeps at every corner and a 200 us replay into [doc/model_records.md](doc/model_records.md).
+model/gilrest.va writes each block as the admittances that its bench measures with every port held at the regulated operating point: the error amplifier, A1, A2 and A_N as transconductances with their poles, output and VIN admittances, the pass device as a square law matched to its gm and gds with C_GS, C_GD and C_P, C_FB, the divider with C_FF, and the output network. The bench `model` (tools/model_bench.py) finds the operating point at 10 mA, holds each block alone at it through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, compiles the model with OpenVAF and prints its PSR at 10 MHz beside the transistors' and its replay deviation (7.64 mV at tt, against 7.80 mV from regulate, in the run above). `make model-records` runs the model's PSR sweeps at every corner and a 200 us replay into [doc/model_records.md](doc/model_records.md).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the run above all three were caught.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the clean-clone run of .ci/run at commit 8e41b75 (the circuits of the run above) all three were caught.
 
 | fault | slip | caught by |
 |---|---|---|
-| an_inverting_input | A_N's input on eo, which the main loop inverts from the gate | psr_peer_5m, -3.6 dB at tt |
-| divider_top_resistor | the divider's top resistor 36 um long instead of 30, VOUT near 1.55 V; the model's VOUT moves with it | regulate, 1.548 to 1.552 V |
+| an_inverting_input | A_N's input on eo, which the main loop inverts from the gate | psr_peer_5m, -2.8 dB at tt |
+| divider_top_resistor | the divider's top resistor 36 um long instead of 30, VOUT near 1.55 V; the model's VOUT moves with it | regulate, 1.5506 to 1.5511 V |
 | an_input_gate_strap | in A_N's layout, one input unit's gate strap left off | an_gain, 3.23 to 3.27 |
 
 The analog configurations of C_FB and the pass array hold two more layout faults, each caught by LVS.

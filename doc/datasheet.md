@@ -77,7 +77,7 @@ The peer is the same extracted circuit with C_FB's top plate on ground. The gain
 | start-up to within 1 % | VIN, VREF, IBIAS ramp in 10 us, 150 Ohm | 37.7 | | 41.2 | us | S (startup), extracted |
 | undershoot | 0 to 10 mA in 100 ns | 4.2 | | 16.3 | mV | S (load_step), extracted |
 | peak deviation through the replay | 20 us replay | | 7.8 | | mV | S (regulate), extracted |
-| short-circuit current | VOUT through 50 mOhm to ground, from 10 mA | SHORT_MIN | SHORT_TT | SHORT_MAX | mA | Q (short), extracted |
+| short-circuit current | VOUT through 50 mOhm to ground, from 10 mA | 95.0 | 97.1 | 104.3 | mA | S (short), extracted |
 | recovery after the short | until VOUT stays within 1 % | 17.7 | | 19.8 | us | S (short), extracted |
 | peak deviation through the replay | 200 us replay, after 40 us | 6.2 | 8.4 | 10.5 | mV | M, model |
 
@@ -106,7 +106,7 @@ Start-up, load step and the 20 us replay:
 ![Load step](img/load_step.png)
 ![Replay](img/replay.png)
 
-The curves are drawn by `make plots` (tools/plots.py) from the folder that `signoff run signoff/gilrest.toml` leaves, so they come from the extracted circuit of run S's revision. The drawn blocks are pictured by `make pictures`:
+The curves are drawn by `make plots` (tools/plots.py) from the folder that `signoff run signoff/gilrest.toml` leaves, here from the clean-clone run of .ci/run at commit 8e41b75, which holds the circuits of run S. The drawn blocks are pictured by `make pictures`:
 
 | A_N | C_FB | A2 | pass array |
 |---|---|---|---|

@@ -29,7 +29,7 @@ The output noise moved into the sign-off's own bench `noise` in this release, so
 ## Notes on the results
 
 - Load regulation is worst at ff_hot (-16.0 mV from 0 to 10 mA), where VOUT with no load sits at 1.5087 V. It agrees with the load-step bench, which starts from the same levels.
-- Line regulation is 1.2 to 2.4 mV/V, against 0.2 to 1.0 mV/V in the first release, since the chain's DC gain at the error amplifier fell with XRgain.
+- Line regulation is 1.2 to 2.4 mV/V, against 0.2 to 1.0 mV/V in the first release. Its cause in the new front end has not been looked into.
 - Dropout moves little over the corners (32.3 to 35.8 mV), and VOUT stays within 1 % of its value at VIN 1.8 V down to VIN 1.510 to 1.513 V.
 
 ## Curves

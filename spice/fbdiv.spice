@@ -10,5 +10,13 @@ XRbot3 bot2 bot3 gnd sky130_fd_pr__res_high_po w=0.35 l=30
 XRbot4 bot3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=30
 
 * FEED-FORWARD
-XCff vout fb sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, zero near 540 kHz with XRtop
+* 9.8 pF with XRtop puts the zero near 540 kHz. The generator draws at most 30 um a side, so
+* six units of 28.47 um stand for one 70 um plate at typical. Top plates on fb, away from the
+* bottom plates' substrate capacitance.
+XCff1 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
+XCff2 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
+XCff3 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
+XCff4 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
+XCff5 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
+XCff6 fb vout sky130_fd_pr__cap_mim_m3_1 w=28.47 l=28.47
 .ends fbdiv

@@ -27,7 +27,7 @@ set mim_x [expr {$mim_left + 46.695}]
 set mim_y 30.07
 
 # RESISTOR ROW
-# Stripes from the left: dummy, XRbot2, XRbot1, XRtop, XRbot3, XRbot4, dummy. XRtop sits on
+# Stripes from the left: dummy, XRbot2, XRbot1, XRtop, XRbot4, XRbot3, dummy. XRtop sits on
 # the centre and the bottom string's centroid with it.
 set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set p l 30

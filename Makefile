@@ -10,10 +10,11 @@ JOBS ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables tables-all layouts pictures sim signoff crossings model-records test pending clean
+.PHONY: all deps tables tables-all layouts pictures sim signoff crossings model-records test pending clean wire-loads wire-check
 
 DRAWN := an cfb a2 pass fbdiv
 LAYOUTS := $(foreach block,$(DRAWN),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
+TOP_LAYOUT := build/layout/gilrest.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: tables layouts signoff
@@ -33,17 +34,34 @@ tables-all:
 
 # DRAWN BLOCKS
 # Each script places the kit's generated devices, draws its wires and writes build/layout/BLOCK.gds.
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(TOP_LAYOUT) build/lvs/gilrest_core.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
+# The top reads every leaf's GDS and writes its LEF abstract beside its own.
+$(TOP_LAYOUT): $(LAYOUTS)
+
+# The top's LVS reads the core without its generated wire loads, which are ideal capacitors.
+build/lvs/gilrest_core.spice: spice/gilrest_core.spice
+	@mkdir -p build/lvs
+	grep -v '^cw_' $< > $@
+
+# WIRE LOADS
+# wire-loads writes the assembled layout's inter-block capacitances into gilrest_core;
+# wire-check prints how far the written ones are from the current extraction.
+wire-loads: layouts
+	$(PYTHON) tools/wire_loads.py
+
+wire-check: layouts
+	$(PYTHON) tools/wire_loads.py --check
+
 # The layout pictures in doc/img are made here and committed. KLayout's Python module renders them.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 pictures: layouts
-	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUTS) --out doc/img
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUTS) $(TOP_LAYOUT) --out doc/img
 
 # ONE BENCH AT ONE CORNER
 sim:

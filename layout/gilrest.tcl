@@ -1,0 +1,439 @@
+# Gilrest assembled from the drawn blocks. Every inter-block wire is drawn here: metal4
+# runs north-south and metal5 east-west, so that wires of different nets cross only between
+# those two layers. The gate net is one metal5 bus from C_FB's plate to the pass array.
+
+# LEAVES
+gds readonly true
+foreach leaf {bias ota a1 fbdiv cfb an pullup a2 pass} {
+    gds read build/layout/$leaf.gds
+}
+load gilrest -silent
+snap internal
+drc off
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Leaf origins in the top cell
+array set origin {
+    bias   {8 200}
+    ota    {102 200}
+    a1     {229 226.6}
+    fbdiv  {271 200}
+    cfb    {8 67.25}
+    an     {116.415 67.25}
+    pullup {164 12}
+    a2     {204.41 114.2}
+    pass   {291 12}
+}
+
+foreach leaf [array names origin] {
+    lassign $origin($leaf) x y
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $leaf child 0 0
+}
+
+# Port points of the leaves, in their own coordinates. The front-end leaves bring every port
+# to their edge on metal3. A_N, C_FB and A2 have theirs inside, on metal1 or metal2, and the
+# point given there is a via landing clear of the leaf's other metal.
+array set port {
+    bias,vin {46.5 107}      bias,gnd {35 1.3}       bias,ibias {1 12}
+    bias,nb {1 16}           bias,pb {79 78.2}       bias,pc {79 82.2}
+    ota,vin {59.5 77.5}      ota,gnd {63.5 1}        ota,inp {2.5 1}
+    ota,inn {5.5 1}          ota,out {118 32.8}      ota,nb {118 50.9}
+    ota,pb {1 73.1}          ota,pc {118 73.9}
+    a1,vin {16.75 21.5}      a1,gnd {16.75 1}        a1,in {1 6.2}
+    a1,out {32.5 9.6}        a1,nb {32.5 5}          a1,pb {1 17}
+    a1,pc {32.5 17.8}
+    fbdiv,vout {104.89 30.07} fbdiv,fb {1 4.8}       fbdiv,gnd {6.5 1}
+    pullup,vin {17.5 98.67}  pullup,gate {11.395 105.5}
+    pullup,gnd {1 102.93}    pullup,pb {14.895 105.5}
+    an,vin {-19.5 9.4}       an,gnd {-19.5 -3.0}     an,nb {23.6 0}
+    an,pb {-14.0 18.2}       an,out {-24.0 7.5}      an,fb {22.0 3.4}
+    cfb,bot {31.25 8.35}     cfb,gnd {35.12 2.5}
+    a2,vin {-0.41 6.065}     a2,gnd {3.09 -0.445}    a2,in {5.335 -2.6}
+    a2,nb {11.55 -2.6}       a2,pb {5.205 9.245}     a2,out {13.2 2.885}
+    a2,rf {24.385 5.2}
+}
+
+# A leaf's point in top-cell coordinates
+proc at {leaf x y} {
+    global origin
+    lassign $origin($leaf) ox oy
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+proc pt {leaf name} {
+    global port
+    return [at $leaf {*}$port($leaf,$name)]
+}
+
+# VIAS
+proc v1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc v2 {x y} {
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.25
+    square via2 $x $y 0.14
+}
+
+proc v3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+
+proc v4 {x y} {
+    square metal4 $x $y 0.59
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
+}
+
+# Stack from a metal up to another at one point
+proc stack {point from to} {
+    lassign $point x y
+    for {set level $from} {$level < $to} {incr level} {
+        v$level $x $y
+    }
+}
+
+# WIRES
+# Metal4 signal wires are 0.4 wide, metal5 ones 1.6.
+proc north {x y0 y1 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect metal4 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc east {y x0 x1 {width 1.6}} {
+    set half [expr {$width / 2.0}]
+    rect metal5 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
+proc wire3 {x0 y0 x1 y1 {width 0.6}} {
+    set half [expr {$width / 2.0}]
+    rect metal3 [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# CHANNEL TRACKS
+# Metal5 tracks between the two rows. The bias lines lie between ground and VIN tracks.
+set track_gnd 198.0
+set track_nb 194.4
+set track_pb 190.8
+set track_vin 187.2
+set track_pc 183.6
+set track_vref 179.5
+set track_fb 176.0
+set track_a1o 172.0
+
+# Rails
+set rail_gnd 2.0
+set rail_vin 312.0
+set x_gnd 3.0
+set x_vin 6.0
+
+# GROUND
+east $rail_gnd 0 245 4.0
+east $track_gnd $x_gnd 278
+north $x_gnd $rail_gnd $track_gnd 1.2
+v4 $x_gnd $rail_gnd
+v4 $x_gnd $track_gnd
+
+foreach leaf {bias ota fbdiv a1} {
+    set point [pt $leaf gnd]
+    stack $point 3 4
+    north [lindex $point 0] [lindex $point 1] $track_gnd
+    v4 [lindex $point 0] $track_gnd
+}
+
+# Bottom row to the ground rail
+set point [pt an gnd]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $rail_gnd
+v4 [lindex $point 0] $rail_gnd
+
+set cfb_gnd [pt cfb gnd]
+stack $cfb_gnd 1 4
+north [lindex $cfb_gnd 0] $rail_gnd 82.3
+v4 [lindex $cfb_gnd 0] $rail_gnd
+
+set point [pt pullup gnd]
+stack $point 3 4
+north [lindex $point 0] [lindex $point 1] $rail_gnd
+v4 [lindex $point 0] $rail_gnd
+
+set point [pt a2 gnd]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $rail_gnd
+v4 [lindex $point 0] $rail_gnd
+
+# VIN
+# The pass array's source spine carries the load current. The other blocks take VIN from a
+# strap at the spine's top, through the channel track and the top rail.
+lassign [at pass -37 0] spine_x0
+lassign [at pass -3 116.32] spine_x1 spine_top
+foreach layer {metal2 metal3 metal4} {
+    rect $layer $spine_x0 0 $spine_x1 12.5
+}
+rect metal4 [expr {$spine_x1 - 4}] [expr {$spine_top - 0.5}] $spine_x1 $track_vin
+east $track_vin $x_vin $spine_x1
+for {set x [expr {$spine_x1 - 3.2}]} {$x < $spine_x1 - 0.5} {set x [expr {$x + 1.6}]} {
+    v4 $x $track_vin
+}
+east $rail_vin $x_vin 250 4.0
+north $x_vin $track_vin $rail_vin 1.2
+v4 $x_vin $track_vin
+v4 $x_vin $rail_vin
+
+foreach leaf {bias ota a1} {
+    set point [pt $leaf vin]
+    stack $point 3 4
+    north [lindex $point 0] [lindex $point 1] $rail_vin
+    v4 [lindex $point 0] $rail_vin
+}
+
+set point [pt an vin]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $track_vin
+v4 [lindex $point 0] $track_vin
+
+set point [pt pullup vin]
+stack $point 3 4
+north [lindex $point 0] [lindex $point 1] $track_vin
+v4 [lindex $point 0] $track_vin
+
+set point [pt a2 vin]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $track_vin
+v4 [lindex $point 0] $track_vin
+
+# VOUT
+# The divider senses VOUT at the top of the drain spine.
+lassign [at pass 44.725 0] vout_x0
+lassign [at pass 78.725 116.32] vout_x1 vout_top
+foreach layer {metal2 metal3 metal4} {
+    rect $layer $vout_x0 0 $vout_x1 12.5
+}
+set sense_x [expr {$vout_x1 + 10.3}]
+set point [pt fbdiv vout]
+wire3 [lindex $point 0] [lindex $point 1] $sense_x [lindex $point 1]
+v3 $sense_x [lindex $point 1]
+rect metal4 [expr {$vout_x1 - 3}] [expr {$vout_top - 1.0}] [expr {$sense_x + 0.2}] [expr {$vout_top + 0.5}]
+north $sense_x $vout_top [lindex $point 1]
+
+# BIAS LINES
+# nb: the bias's west side to its track, then down to A_N and A2 and up to the error
+# amplifier and A1.
+east $track_nb 9 [lindex [at a1 37 0] 0]
+set point [pt bias nb]
+stack $point 3 4
+north [lindex $point 0] [lindex $point 1] $track_nb
+v4 [lindex $point 0] $track_nb
+
+set nb_ota [pt ota nb]
+set x [expr {[lindex $nb_ota 0] + 1.5}]
+wire3 [lindex $nb_ota 0] [lindex $nb_ota 1] $x [lindex $nb_ota 1]
+stack [list $x [lindex $nb_ota 1]] 3 4
+north $x [lindex $nb_ota 1] $track_nb
+v4 $x $track_nb
+
+set nb_a1 [pt a1 nb]
+set x [expr {[lindex $nb_a1 0] + 4.5}]
+wire3 [lindex $nb_a1 0] [lindex $nb_a1 1] $x [lindex $nb_a1 1]
+stack [list $x [lindex $nb_a1 1]] 3 4
+north $x [lindex $nb_a1 1] $track_nb
+v4 $x $track_nb
+
+set point [pt an nb]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $track_nb
+v4 [lindex $point 0] $track_nb
+
+set point [pt a2 nb]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $track_nb
+v4 [lindex $point 0] $track_nb
+
+# pb: the bias's east side to the error amplifier directly, and to its track for the rest.
+set pb_bias [pt bias pb]
+set pb_ota [pt ota pb]
+set x [expr {[lindex $pb_bias 0] + 3}]
+wire3 [lindex $pb_bias 0] [lindex $pb_bias 1] $x [lindex $pb_bias 1]
+wire3 $x [lindex $pb_bias 1] $x [lindex $pb_ota 1]
+wire3 $x [lindex $pb_ota 1] [lindex $pb_ota 0] [lindex $pb_ota 1]
+stack [list $x [lindex $pb_bias 1]] 3 4
+north $x [lindex $pb_bias 1] $track_pb
+v4 $x $track_pb
+set pb_start $x
+
+set pb_a1 [pt a1 pb]
+stack $pb_a1 3 4
+north [lindex $pb_a1 0] [lindex $pb_a1 1] $track_pb
+v4 [lindex $pb_a1 0] $track_pb
+east $track_pb $pb_start [lindex $pb_a1 0]
+
+# A metal2 extension takes A_N's pb landing clear of its input capacitor.
+set pb_an [pt an pb]
+set x [expr {[lindex $pb_an 0] - 2.3}]
+rect metal2 [expr {$x - 0.19}] [expr {[lindex $pb_an 1] - 0.2}] [lindex $pb_an 0] [expr {[lindex $pb_an 1] + 0.2}]
+stack [list $x [lindex $pb_an 1]] 2 4
+north $x [lindex $pb_an 1] $track_pb
+v4 $x $track_pb
+
+set point [pt pullup pb]
+stack $point 3 4
+north [lindex $point 0] [lindex $point 1] $track_pb
+v4 [lindex $point 0] $track_pb
+
+# A2's pb stub ends at its top edge, so a metal2 jog takes it clear of the VIN landing.
+lassign [pt a2 pb] x y
+set landing [list [expr {$x - 3.6}] [expr {$y + 2.6}]]
+rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {[lindex $landing 1] + 0.19}]
+rect metal2 [expr {[lindex $landing 0] - 0.19}] [expr {[lindex $landing 1] - 0.19}] [expr {$x + 0.16}] [expr {[lindex $landing 1] + 0.19}]
+stack $landing 2 4
+north [lindex $landing 0] [lindex $landing 1] $track_pb
+v4 [lindex $landing 0] $track_pb
+
+# pc
+set pc_bias [pt bias pc]
+set x [expr {[lindex $pc_bias 0] + 5.5}]
+wire3 [lindex $pc_bias 0] [lindex $pc_bias 1] $x [lindex $pc_bias 1]
+stack [list $x [lindex $pc_bias 1]] 3 4
+north $x [lindex $pc_bias 1] $track_pc
+v4 $x $track_pc
+set pc_start $x
+
+set pc_ota [pt ota pc]
+set x [expr {[lindex $pc_ota 0] + 6.5}]
+wire3 [lindex $pc_ota 0] [lindex $pc_ota 1] $x [lindex $pc_ota 1]
+stack [list $x [lindex $pc_ota 1]] 3 4
+north $x [lindex $pc_ota 1] $track_pc
+v4 $x $track_pc
+
+set pc_a1 [pt a1 pc]
+set x [expr {[lindex $pc_a1 0] + 6.5}]
+wire3 [lindex $pc_a1 0] [lindex $pc_a1 1] $x [lindex $pc_a1 1]
+stack [list $x [lindex $pc_a1 1]] 3 4
+north $x [lindex $pc_a1 1] $track_pc
+v4 $x $track_pc
+east $track_pc $pc_start $x
+
+# SIGNAL PATH
+# VREF and fb reach the error amplifier's pair from below, on tracks of their own.
+set vref_ota [pt ota inp]
+stack $vref_ota 3 4
+north [lindex $vref_ota 0] [lindex $vref_ota 1] $track_vref
+v4 [lindex $vref_ota 0] $track_vref
+east $track_vref 0 [lindex $vref_ota 0]
+
+set fb_ota [pt ota inn]
+set fb_div [pt fbdiv fb]
+set x [expr {[lindex [at ota 119 0] 0] + 3.5}]
+stack $fb_ota 3 4
+north [lindex $fb_ota 0] [lindex $fb_ota 1] $track_fb
+v4 [lindex $fb_ota 0] $track_fb
+wire3 [lindex $fb_div 0] [lindex $fb_div 1] $x [lindex $fb_div 1]
+stack [list $x [lindex $fb_div 1]] 3 4
+north $x [lindex $fb_div 1] $track_fb
+v4 $x $track_fb
+east $track_fb [lindex $fb_ota 0] $x
+
+# eo: the error amplifier's output faces A1's input.
+wire3 {*}[pt ota out] {*}[pt a1 in] 0.6
+
+# a1o: A1's east side to A2's input stub.
+set a1o [pt a1 out]
+set x [expr {[lindex $a1o 0] + 2.5}]
+wire3 [lindex $a1o 0] [lindex $a1o 1] $x [lindex $a1o 1]
+stack [list $x [lindex $a1o 1]] 3 4
+north $x [lindex $a1o 1] $track_a1o
+v4 $x $track_a1o
+set a2_in [pt a2 in]
+stack $a2_in 2 4
+north [lindex $a2_in 0] [lindex $a2_in 1] $track_a1o
+v4 [lindex $a2_in 0] $track_a1o
+east $track_a1o [lindex $a2_in 0] $x
+
+# GATE
+# One metal5 bus just above A_N's input plate, to a stack beside the pass array's gate strip.
+# Magic refuses via4 over the plates' own contacts, so a metal4 tongue leaves the top edge of
+# A_N's plate, and a metal4 riser leaves C_FB's top tab.
+set gate_y [lindex [at an 0 48.3] 1]
+lassign [at pass -40 0] strip_x
+set gate_x [expr {$strip_x - 4.0}]
+lassign [at cfb 12 24.6] tab_x tab_y
+east $gate_y [expr {$tab_x - 1}] [expr {$gate_x + 1.5}] 2.0
+north $tab_x $tab_y $gate_y 1.2
+v4 $tab_x $gate_y
+lassign [at an -4 46.3] x0 y0
+lassign [at an 4 0] x1
+rect metal4 $x0 $y0 $x1 [expr {$gate_y + 0.6}]
+v4 [expr {$x0 + 1.5}] $gate_y
+v4 [expr {$x1 - 1.5}] $gate_y
+rect metal1 [expr {$gate_x - 0.6}] [expr {$gate_y - 0.6}] [expr {$strip_x + 0.3}] [expr {$gate_y + 0.6}]
+stack [list $gate_x $gate_y] 1 5
+
+stack [pt a2 out] 2 5
+set point [pt a2 rf]
+stack $point 2 4
+north [lindex $point 0] [lindex $point 1] $gate_y
+v4 [lindex $point 0] $gate_y
+
+set point [pt pullup gate]
+stack $point 3 4
+north [lindex $point 0] [lindex $point 1] $gate_y
+v4 [lindex $point 0] $gate_y
+
+# AN_OUT
+# A_N's output and feedback ends join C_FB's lower end on metal5, with a grounded metal5
+# shield between this line and the gate bus.
+set out_y [lindex [pt an out] 1]
+set an_out [pt an out]
+stack $an_out 3 5
+set an_fb [pt an fb]
+stack $an_fb 2 4
+north [lindex $an_fb 0] [lindex $an_fb 1] $out_y
+v4 [lindex $an_fb 0] $out_y
+set cfb_bot [pt cfb bot]
+stack $cfb_bot 1 4
+north [lindex $cfb_bot 0] [lindex $cfb_bot 1] $out_y 1.2
+v4 [lindex $cfb_bot 0] $out_y
+east $out_y [lindex $cfb_bot 0] [lindex $an_fb 0]
+
+set shield_y [expr {$out_y + 7.5}]
+east $shield_y [expr {[lindex $cfb_bot 0] - 1}] [expr {[lindex $an_fb 0] + 1}]
+v4 [lindex $cfb_gnd 0] $shield_y
+
+# PINS
+proc pin {name index layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+}
+
+lassign [pt bias ibias] x y
+rect metal3 0 [expr {$y - 0.7}] $x [expr {$y + 0.7}]
+pin vin 1 metal4 $spine_x0 0 $spine_x1 2
+pin vout 2 metal4 $vout_x0 0 $vout_x1 2
+pin vref 3 metal5 0 [expr {$track_vref - 0.8}] 2 [expr {$track_vref + 0.8}]
+pin ibias 4 metal3 0 [expr {$y - 0.7}] 2 [expr {$y + 0.7}]
+pin gnd 5 metal5 10 0 40 4
+
+select top cell
+gds write build/layout/gilrest.gds
+lef write build/layout/gilrest.lef -hide
+quit -noprompt

@@ -23,3 +23,75 @@ proc port_label {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# MOS AND RESISTOR PLACEMENT
+# As in a2.tcl, the generated cell is put back with its origin at (x, y), which is the middle
+# of the diffusion in x. Widths are per finger.
+proc device {kind name x y args} {
+    set p [sky130::${kind}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$kind $name {*}$p
+    select cell $name
+    set cell [instance list celldef $name]
+    delete
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Diffusion half width, centre of source or drain strip k, centre of gate k
+proc half {l nf} {
+    return [expr {$nf * $l / 2.0 + ($nf + 1) * 0.145}]
+}
+proc strip {x l nf k} {
+    return [expr {$x - [half $l $nf] + 0.145 + $k * ($l + 0.29)}]
+}
+proc gate {x l nf k} {
+    return [expr {[strip $x $l $nf $k] + 0.145 + $l / 2.0}]
+}
+
+# Tap strip 0.5 um high, with li and metal1 along it
+proc tap {diff contact x0 x1 y0} {
+    rect $diff $x0 $y0 $x1 [expr {$y0 + 0.5}]
+    rect $contact [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    rect locali [expr {$x0 + 0.12}] [expr {$y0 + 0.085}] [expr {$x1 - 0.12}] [expr {$y0 + 0.415}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    rect metal1 [expr {$x0 + 0.12}] [expr {$y0 + 0.075}] [expr {$x1 - 0.12}] [expr {$y0 + 0.425}]
+}
+
+# Strips of a res_high_po_0p35 array of n, centred on x, are 0.83 apart. Joins alternate
+# bottom and top from the left, so an even count leaves both free ends at the top.
+proc res_head {x n k} {
+    return [expr {$x + ($k - ($n - 1) / 2.0) * 0.83}]
+}
+proc res_chain {x y n l} {
+    set reach [expr {$l / 2.0 + 2.05}]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        if {$k % 2 == 0} {
+            set y0 [expr {$y - $reach}]
+        } else {
+            set y0 [expr {$y + $reach - 0.4}]
+        }
+        rect metal1 [expr {[res_head $x $n $k] - 0.125}] $y0 [expr {[res_head $x $n [expr {$k + 1}]] + 0.125}] [expr {$y0 + 0.4}]
+    }
+}
+
+# A via1 and via2 on one spot
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}

@@ -1,0 +1,112 @@
+cellname rename (UNNAMED) pullup
+source layout/draw.tcl
+
+# DEVICE SIZES
+set good_w 4        ;# XMgood, two fingers
+set good_l 1
+set pull_w 2        ;# XMpull
+set pull_l 0.5
+set weak_n 8        ;# XRweak1 to XRweak8, one strip each
+set weak_l 88
+
+# WEAK LOAD
+# The chain runs up the west side. Strip 7 takes good and strip 0 gnd, both at the top.
+set res_x 4.0
+set res_y [expr {$weak_l / 2.0 + 2.28}]
+device sky130_fd_pr__res_high_po_0p35 xrweak $res_x $res_y l $weak_l nx $weak_n guard 0
+res_chain $res_x $res_y $weak_n $weak_l
+set head_via [expr {$res_y + $weak_l / 2.0 + 1.05}]
+set good_head [res_head $res_x $weak_n 7]
+set gnd_head [res_head $res_x $weak_n 0]
+
+# PMOS ROW
+# XMpull sits next to the chain, XMgood east of it, gates on top, sources down to the n-tap.
+set row_bottom 87.32
+set pull_x 11.0
+set pull_y [expr {$row_bottom + $pull_w / 2.0 + 0.18}]
+set good_x 14.0
+set good_y [expr {$row_bottom + $good_w / 2.0 + 0.18}]
+device sky130_fd_pr__pfet_01v8 xmpull $pull_x $pull_y w $pull_w l $pull_l nf 1 guard 0 topc 1 botc 0
+device sky130_fd_pr__pfet_01v8 xmgood $good_x $good_y w $good_w l $good_l nf 2 guard 0 topc 1 botc 0
+set pull_top [expr {$row_bottom + $pull_w}]
+set good_top [expr {$row_bottom + $good_w}]
+
+set ntap_y [expr {$row_bottom - 0.9}]
+tap nsubdiff nsubdiffcont 10.3 15.6 $ntap_y
+rect nwell 10.0 [expr {$ntap_y - 0.32}] 15.9 [expr {$good_top + 0.8}]
+foreach x [list [strip $pull_x $pull_l 1 0] [strip $good_x $good_l 2 0] [strip $good_x $good_l 2 2]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$ntap_y + 0.075}] [expr {$x + 0.115}] $row_bottom
+}
+
+# SUBSTRATE TAP
+set ptap_y [expr {$ntap_y - 2.0}]
+tap psubdiff psubdiffcont 10.3 15.6 $ptap_y
+
+# GOOD
+# XMgood's drain, XMpull's gate and the chain's top meet on a metal2 column at x 9.
+set good_track [expr {$row_bottom + 0.5}]
+set pull_pad [expr {$pull_top + 0.38}]
+set good_column 9.0
+via1 $good_x $good_track
+via1 $pull_x $pull_pad
+via1 $good_head $head_via
+rect metal2 [expr {$good_column - 0.16}] [expr {$good_track - 0.16}] [expr {$good_x + 0.16}] [expr {$good_track + 0.16}]
+rect metal2 [expr {$good_column - 0.16}] [expr {$pull_pad - 0.16}] [expr {$pull_x + 0.16}] [expr {$pull_pad + 0.16}]
+rect metal2 [expr {$good_column - 0.16}] [expr {$good_track - 0.16}] [expr {$good_column + 0.16}] [expr {$head_via + 0.16}]
+rect metal2 [expr {$good_head - 0.16}] [expr {$head_via - 0.16}] [expr {$good_column + 0.16}] [expr {$head_via + 0.16}]
+
+# PB
+rect metal1 [expr {[gate $good_x $good_l 2 0] - $good_l / 2.0 + 0.02}] [expr {$good_top + 0.205}] \
+    [expr {[gate $good_x $good_l 2 1] + $good_l / 2.0 - 0.02}] [expr {$good_top + 0.435}]
+set pb_x [gate $good_x $good_l 2 1]
+set pb_pad [expr {$good_top + 0.38}]
+via1 $pb_x $pb_pad
+
+# GND
+# The chain's free end and the substrate tap meet on metal2 below the PMOS row.
+via1 $gnd_head $head_via
+via1 10.6 [expr {$ptap_y + 0.25}]
+rect metal2 [expr {$gnd_head - 0.16}] [expr {$ptap_y + 0.09}] [expr {$gnd_head + 0.16}] [expr {$head_via + 0.16}]
+rect metal2 [expr {$gnd_head - 0.16}] [expr {$ptap_y + 0.09}] 10.76 [expr {$ptap_y + 0.41}]
+
+# GATE
+set pull_drain [strip $pull_x $pull_l 1 1]
+set gate_via [expr {$row_bottom + 1.3}]
+via12 $pull_drain $gate_via
+
+# VIN
+set vin_via [expr {$ntap_y + 0.25}]
+via12 15.2 $vin_via
+
+# PORTS
+# Every port is a metal3 square on the block's edge. The top edge is set by the gate and pb
+# ports, the east edge by vin.
+set top_edge [expr {$res_y + $weak_l / 2.0 + 2.28 + 1.94}]
+set east_edge 18.5
+set ports {}
+proc pin {name x0 y0 x1 y1} {
+    global ports
+    rect metal3 $x0 $y0 $x1 $y1
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    label $name c metal3
+    lappend ports $name
+    port make [llength $ports]
+}
+
+rect metal3 14.95 [expr {$vin_via - 0.2}] [expr {$east_edge - 1.0}] [expr {$vin_via + 0.2}]
+pin vin [expr {$east_edge - 2.0}] [expr {$vin_via - 1.0}] $east_edge [expr {$vin_via + 1.0}]
+
+rect metal3 [expr {$pull_drain - 0.2}] $gate_via [expr {$pull_drain + 0.2}] [expr {$top_edge - 1.0}]
+pin gate [expr {$pull_drain - 1.0}] [expr {$top_edge - 2.0}] [expr {$pull_drain + 1.0}] $top_edge
+
+via2 $gnd_head $head_via
+pin gnd 0 [expr {$head_via - 1.4}] 2.0 [expr {$head_via + 0.6}]
+
+set pb_port_x [expr {max($pb_x, $pull_drain + 3.5)}]
+rect metal2 [expr {$pb_x - 0.16}] $pb_pad [expr {$pb_x + 0.16}] [expr {$top_edge - 1.0}]
+rect metal2 [expr {$pb_x - 0.16}] [expr {$top_edge - 1.16}] [expr {$pb_port_x + 0.16}] [expr {$top_edge - 0.84}]
+via2 $pb_port_x [expr {$top_edge - 1.0}]
+pin pb [expr {$pb_port_x - 1.0}] [expr {$top_edge - 2.0}] [expr {$pb_port_x + 1.0}] $top_edge
+
+gds write build/layout/pullup.gds
+quit -noprompt

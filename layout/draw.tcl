@@ -74,14 +74,15 @@ proc tap {diff contact x0 x1 y0} {
 }
 
 # Strips of a res_high_po_0p35 array of n, centred on x, are 0.83 apart. Joins alternate
-# bottom and top from the left, so an even count leaves both free ends at the top.
+# bottom and top from the left, so an even count leaves both free ends at the top, or at the
+# bottom with flip set.
 proc res_head {x n k} {
     return [expr {$x + ($k - ($n - 1) / 2.0) * 0.83}]
 }
-proc res_chain {x y n l} {
+proc res_chain {x y n l {flip 0}} {
     set reach [expr {$l / 2.0 + 2.05}]
     for {set k 0} {$k < $n - 1} {incr k} {
-        if {$k % 2 == 0} {
+        if {($k + $flip) % 2 == 0} {
             set y0 [expr {$y - $reach}]
         } else {
             set y0 [expr {$y + $reach - 0.4}]

@@ -53,7 +53,7 @@ set high_bridge [expr {$seg_top - 0.2}]
 set drop_bottom [expr {$drop_y - $drop_l / 2.0 - 2.28}]
 set rtap_y [expr {$drop_bottom - 3.0}]
 tap nsubdiff nsubdiffcont 74.3 78.4 $rtap_y
-rect nwell 59.0 [expr {$base - 0.5}] 78.6 [expr {$seg_top + 0.5}]
+rect nwell 59.0 [expr {$base - 0.5}] $east_edge $top_edge
 
 # NMOS ZONE
 # xcap_n1 above tap A, then tap B with xcap_n2 and the mirror row on it. Sources and
@@ -120,7 +120,11 @@ via1 $sink_c_drain $row_centre
 # PMOS ZONE
 # xcap_p1 above tap C, then tap D with xcap_p2, xcap_c, xdiode_p and xcascode. xcascode's
 # source is csource, so it alone stays off tap D.
-set well_bottom [expr {$n2_top + 2.0}]
+# A grounded tap runs between the NMOS zone and the well, so that the nb strap does not see the
+# well's edge. Without it nb took 0.9 fF from VIN, a path round the nb filter.
+set shield_y [expr {$n2_top + 1.2}]
+tap psubdiff psubdiffcont [expr {$mid_x0 - 1.0}] 56.5 $shield_y
+set well_bottom [expr {$n2_top + 3.0}]
 set ptap_c [expr {$well_bottom + 1.0}]
 tap nsubdiff nsubdiffcont [expr {$mid_x0 - 1.0}] 56.5 $ptap_c
 set p1_bottom [expr {$ptap_c + 1.0}]
@@ -174,6 +178,11 @@ via1 $cas_drain $small_via
 via1 $cas_source $small_via
 rect nwell [expr {$mid_x0 - 1.5}] $well_bottom 57.0 [expr {$p2_top + 0.9}]
 
+# The well runs on under the pb and pc routes to the east chains, so that those lines couple to
+# VIN and not to the substrate. Over the substrate they took 5.5 fF and 3.8 fF to ground, and
+# PSR at 1 MHz fell by 1.3 dB.
+rect nwell 10.5 $well_bottom $east_edge $top_edge
+
 # ROUTES
 # route x0 y0 level x1 y1: via1 at (x0, y0), metal2 up or down to the level, metal3 across to
 # x1, metal2 to (x1, y1) and a via1 there.
@@ -223,7 +232,8 @@ route $pc_head $high_via $pc_level [expr {$c_x - 1.2}] [expr {$c_top + 0.32}]
 set gnd_x [expr {$mid_x0 - 0.25}]
 via1 $gnd_x [expr {$ntap_a + 0.25}]
 via1 $gnd_x [expr {$ntap_b + 0.25}]
-rect metal2 [expr {$gnd_x - 0.16}] [expr {$ntap_a + 0.25}] [expr {$gnd_x + 0.16}] [expr {$ntap_b + 0.25}]
+via1 $gnd_x [expr {$shield_y + 0.25}]
+rect metal2 [expr {$gnd_x - 0.16}] [expr {$ntap_a + 0.25}] [expr {$gnd_x + 0.16}] [expr {$shield_y + 0.25}]
 foreach k {0 1 2 3} {
     via12 [expr {[gate $n1_x $cap_l 4 $k] + 0.5}] [expr {$ntap_a + 0.25}]
 }
@@ -245,6 +255,14 @@ set rtap_x 78.0
 via1 $rtap_x [expr {$rtap_y + 0.25}]
 rect metal2 [expr {$rtap_x - 0.16}] [expr {$rtap_y + 0.25}] [expr {$rtap_x + 0.16}] $strap_y
 via2 $rtap_x $strap_y
+
+# VIN PLATE
+# A metal1 plate on VIN lies under the routes above the PMOS zone and the east ports. Without
+# it the fringe of the pb, pc and pmid routes went to the substrate, 1.3 to 1.5 fF each, which
+# carried VIN ripple round the filters onto lines held to VIN by 1.5 to 3 pF.
+set plate_bottom [expr {$p2_top + 1.2}]
+rect metal1 [expr {$mid_x0 - 1.0}] $plate_bottom [expr {$east_edge - 0.3}] [expr {$seg_top - 2.8}]
+via1 $vin_x [expr {$plate_bottom + 1.0}]
 
 # PORTS
 # Every port is metal3 on the block's edge: vin and gnd as straps along the north and south

@@ -103,6 +103,11 @@ via2 $gnd_head $head_via
 pin gnd 0 [expr {$head_via - 1.4}] 2.0 [expr {$head_via + 0.6}]
 
 set pb_port_x [expr {max($pb_x, $pull_drain + 3.5)}]
+
+# The well runs on under the pb and gate ports, so that pb couples to VIN and not to the
+# substrate. Over the substrate it took 0.7 fF to ground, a path for VIN ripple round the
+# bias's pb filter.
+rect nwell 10.0 [expr {$good_top + 0.5}] [expr {$pb_port_x + 1.5}] $top_edge
 rect metal2 [expr {$pb_x - 0.16}] $pb_pad [expr {$pb_x + 0.16}] [expr {$top_edge - 1.0}]
 rect metal2 [expr {$pb_x - 0.16}] [expr {$top_edge - 1.16}] [expr {$pb_port_x + 0.16}] [expr {$top_edge - 0.84}]
 via2 $pb_port_x [expr {$top_edge - 1.0}]

@@ -13,8 +13,8 @@ set pdiode_w 4      ;# xdiode_p
 set pdiode_l 1
 set cascode_w 4     ;# xcascode
 set cascode_l 0.5
-set seg_l 88        ;# every filter segment
-set drop_l 54.5     ;# xres_drop1 and xres_drop2
+set seg_l 100       ;# every filter segment
+set drop_l 62       ;# xres_drop1 and xres_drop2
 
 # FLOORPLAN
 # The nb chain runs up the west side on the substrate, and the pb, pc and drop chains up the

@@ -7,7 +7,7 @@ set good_l 1
 set pull_w 2        ;# XMpull
 set pull_l 0.5
 set weak_n 8        ;# XRweak1 to XRweak8, one strip each
-set weak_l 88
+set weak_l 100
 
 # WEAK LOAD
 # The chain runs up the west side. Strip 7 takes good and strip 0 gnd, both at the top.
@@ -21,7 +21,7 @@ set gnd_head [res_head $res_x $weak_n 0]
 
 # PMOS ROW
 # XMpull sits next to the chain, XMgood east of it, gates on top, sources down to the n-tap.
-set row_bottom 87.32
+set row_bottom [expr {$res_y + $weak_l / 2.0 + 2.05 - 5.01}]
 set pull_x 11.0
 set pull_y [expr {$row_bottom + $pull_w / 2.0 + 0.18}]
 set good_x 14.0

@@ -7,14 +7,14 @@
 * gate at VIN, so the pass device stays off while IBIAS is absent or late. An nfet of L 20 in
 * place of the resistors stalled the start-up transient's first time point at ss_cold.
 XMgood good pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ two pb units, 4 uA at full bias
-XRweak1 good weak1 gnd sky130_fd_pr__res_high_po_0p35 l=88 $ 98 kOhm a segment, as w 0.35 l 100 of the generic model
-XRweak2 weak1 weak2 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak3 weak2 weak3 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak4 weak3 weak4 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak5 weak4 weak5 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak6 weak5 weak6 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak7 weak6 weak7 gnd sky130_fd_pr__res_high_po_0p35 l=88
-XRweak8 weak7 gnd gnd sky130_fd_pr__res_high_po_0p35 l=88
+XRweak1 good weak1 gnd sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm a segment
+XRweak2 weak1 weak2 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak3 weak2 weak3 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak4 weak3 weak4 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak5 weak4 weak5 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak6 weak5 weak6 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak7 weak6 weak7 gnd sky130_fd_pr__res_high_po_0p35 l=100
+XRweak8 weak7 gnd gnd sky130_fd_pr__res_high_po_0p35 l=100
 
 * PULL-UP
 XMpull gate good vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of uA with good low, off with good near VIN

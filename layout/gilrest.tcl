@@ -130,15 +130,20 @@ proc wire3 {x0 y0 x1 y1 {width 0.6}} {
 }
 
 # CHANNEL TRACKS
-# Metal5 tracks between the two rows. The bias lines lie between ground and VIN tracks.
+# Metal5 tracks between the two rows. nb lies between two ground tracks, away from every line
+# that follows VIN. pb and pc run above the top row instead, and the bottom row takes nb along
+# the bottom edge, so that no VIN-referred wire crosses nb.
 set track_gnd 198.0
 set track_nb 194.4
-set track_pb 190.8
+set track_shield 190.8
 set track_vin 187.2
-set track_pc 183.6
-set track_vref 179.5
+set track_vref 172.0
 set track_fb 176.0
-set track_a1o 172.0
+set track_a1o 179.5
+set track_pc 284.5
+set track_pb 288.1
+set track_pb_low 166.0
+set track_nb_low 8.5
 
 # Rails
 set rail_gnd 2.0
@@ -149,8 +154,10 @@ set x_vin 6.0
 # GROUND
 east $rail_gnd 0 245 4.0
 east $track_gnd $x_gnd 278
+east $track_shield $x_gnd 278
 north $x_gnd $rail_gnd $track_gnd 1.2
 v4 $x_gnd $rail_gnd
+v4 $x_gnd $track_shield
 v4 $x_gnd $track_gnd
 
 foreach leaf {bias ota fbdiv a1} {
@@ -194,13 +201,16 @@ east $track_vin $x_vin $spine_x1
 for {set x [expr {$spine_x1 - 3.2}]} {$x < $spine_x1 - 0.5} {set x [expr {$x + 1.6}]} {
     v4 $x $track_vin
 }
-east $rail_vin $x_vin 250 4.0
+east $rail_vin $x_vin 262 4.0
 north $x_vin $track_vin $rail_vin 1.2
 v4 $x_vin $track_vin
 v4 $x_vin $rail_vin
 
 foreach leaf {bias ota a1} {
     set point [pt $leaf vin]
+    if {$leaf eq "a1"} {
+        set point [at a1 29.5 21.5]
+    }
     stack $point 3 4
     north [lindex $point 0] [lindex $point 1] $rail_vin
     v4 [lindex $point 0] $rail_vin
@@ -236,13 +246,13 @@ rect metal4 [expr {$vout_x1 - 3}] [expr {$vout_top - 1.0}] [expr {$sense_x + 0.2
 north $sense_x $vout_top [lindex $point 1]
 
 # BIAS LINES
-# nb: the bias's west side to its track, then down to A_N and A2 and up to the error
-# amplifier and A1.
-east $track_nb 9 [lindex [at a1 37 0] 0]
-set point [pt bias nb]
-stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $track_nb
-v4 [lindex $point 0] $track_nb
+# nb: the bias's west port feeds the channel track for the error amplifier and A1, and a
+# track along the bottom edge for A_N and A2.
+set nb_bias [pt bias nb]
+stack $nb_bias 3 4
+north [lindex $nb_bias 0] [lindex $nb_bias 1] $track_nb
+v4 [lindex $nb_bias 0] $track_nb
+east $track_nb [lindex $nb_bias 0] [lindex [at a1 36.5 0] 0]
 
 set nb_ota [pt ota nb]
 set x [expr {[lindex $nb_ota 0] + 1.5}]
@@ -252,63 +262,178 @@ north $x [lindex $nb_ota 1] $track_nb
 v4 $x $track_nb
 
 set nb_a1 [pt a1 nb]
-set x [expr {[lindex $nb_a1 0] + 4.5}]
+set x [expr {[lindex $nb_a1 0] + 4.0}]
 wire3 [lindex $nb_a1 0] [lindex $nb_a1 1] $x [lindex $nb_a1 1]
 stack [list $x [lindex $nb_a1 1]] 3 4
 north $x [lindex $nb_a1 1] $track_nb
 v4 $x $track_nb
 
-set point [pt an nb]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $track_nb
-v4 [lindex $point 0] $track_nb
-
+set x_nb 0.8
+wire3 $x_nb [lindex $nb_bias 1] [lindex $nb_bias 0] [lindex $nb_bias 1]
+v3 $x_nb [lindex $nb_bias 1]
+north $x_nb $track_nb_low [lindex $nb_bias 1]
+v4 $x_nb $track_nb_low
 set point [pt a2 nb]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $track_nb
-v4 [lindex $point 0] $track_nb
+east $track_nb_low $x_nb [lindex $point 0]
+foreach leaf {an a2} {
+    set point [pt $leaf nb]
+    stack $point 2 4
+    north [lindex $point 0] $track_nb_low [lindex $point 1]
+    v4 [lindex $point 0] $track_nb_low
+}
 
-# pb: the bias's east side to the error amplifier directly, and to its track for the rest.
+# pb: the bias's east port feeds a track above the top row and, down the east edge, a track
+# over the bottom row. The error amplifier, A1 and A2 take pb through local filters (below);
+# A_N and the pull-up take it straight from the tracks.
 set pb_bias [pt bias pb]
-set pb_ota [pt ota pb]
 set x [expr {[lindex $pb_bias 0] + 3}]
 wire3 [lindex $pb_bias 0] [lindex $pb_bias 1] $x [lindex $pb_bias 1]
-wire3 $x [lindex $pb_bias 1] $x [lindex $pb_ota 1]
-wire3 $x [lindex $pb_ota 1] [lindex $pb_ota 0] [lindex $pb_ota 1]
 stack [list $x [lindex $pb_bias 1]] 3 4
 north $x [lindex $pb_bias 1] $track_pb
 v4 $x $track_pb
-set pb_start $x
+set x_pb [expr {$sense_x + 12.0}]
+east $track_pb $x $x_pb
+set pb_x $x
 
-set pb_a1 [pt a1 pb]
-stack $pb_a1 3 4
-north [lindex $pb_a1 0] [lindex $pb_a1 1] $track_pb
-v4 [lindex $pb_a1 0] $track_pb
-east $track_pb $pb_start [lindex $pb_a1 0]
+north $x_pb $track_pb_low $track_pb
+v4 $x_pb $track_pb
+v4 $x_pb $track_pb_low
 
 # A metal2 extension takes A_N's pb landing clear of its input capacitor.
 set pb_an [pt an pb]
 set x [expr {[lindex $pb_an 0] - 2.3}]
 rect metal2 [expr {$x - 0.19}] [expr {[lindex $pb_an 1] - 0.2}] [lindex $pb_an 0] [expr {[lindex $pb_an 1] + 0.2}]
 stack [list $x [lindex $pb_an 1]] 2 4
-north $x [lindex $pb_an 1] $track_pb
-v4 $x $track_pb
+north $x [lindex $pb_an 1] $track_pb_low
+v4 $x $track_pb_low
+east $track_pb_low $x $x_pb
 
 set point [pt pullup pb]
 stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $track_pb
-v4 [lindex $point 0] $track_pb
+north [lindex $point 0] [lindex $point 1] $track_pb_low
+v4 [lindex $point 0] $track_pb_low
 
-# A2's pb stub ends at its top edge, so a metal2 jog takes it clear of the VIN landing.
-lassign [pt a2 pb] x y
-set landing [list [expr {$x - 3.6}] [expr {$y + 2.6}]]
-rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {[lindex $landing 1] + 0.19}]
-rect metal2 [expr {[lindex $landing 0] - 0.19}] [expr {[lindex $landing 1] - 0.19}] [expr {$x + 0.16}] [expr {[lindex $landing 1] + 0.19}]
-stack $landing 2 4
-north [lindex $landing 0] [lindex $landing 1] $track_pb
-v4 [lindex $landing 0] $track_pb
+# LOCAL PB FILTERS
+# The error amplifier's folding sources, A1's source and A2's XMx turn any difference between
+# pb and VIN at 5 MHz into gate error, and the tracks' capacitance to the substrate makes one.
+# Each of the three takes pb through 100 kOhm, four res_high_po_0p35 strips of 25 um, and A1
+# and A2 get a 0.6 pF MIM to VIN behind it. The folding sources' own gate capacitance to VIN
+# does that for the error amplifier.
+set res [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set res l 25
+dict set res nx 4
+dict set res guard 0
+set mim [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set mim w 17
+dict set mim l 17
 
-# pc
+proc place_at {device name x y params} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$params
+}
+
+# Strip k's centre, and the met1 bars that chain the four strips with both free ends at the
+# top (ends 0) or at the bottom (ends 1).
+proc strip_x {x k} {
+    return [expr {$x + 0.175 + 0.83 * $k}]
+}
+proc chain {x y ends} {
+    for {set k 0} {$k < 3} {incr k} {
+        set x0 [expr {[strip_x $x $k] - 0.125}]
+        set x1 [expr {[strip_x $x [expr {$k + 1}]] + 0.125}]
+        if {($k + $ends) % 2 == 0} {
+            rect metal1 $x0 [expr {$y + 0.03}] $x1 [expr {$y + 0.43}]
+        } else {
+            rect metal1 $x0 [expr {$y + 28.73}] $x1 [expr {$y + 29.13}]
+        }
+    }
+}
+
+# Error amplifier: ends at the top, strip 0 on pb and strip 3 on pb_ota.
+set rx 93.0
+set ry 243.0
+place_at sky130_fd_pr__res_high_po_0p35 xrpbo $rx $ry $res
+chain $rx $ry 0
+lassign [pt ota pb] px py
+set x0 [strip_x $rx 0]
+set x3 [strip_x $rx 3]
+rect metal1 [expr {$x3 - 0.16}] [expr {$ry + 28.0}] [expr {$x3 + 0.16}] [expr {$py + 0.16}]
+v1 $x3 $py
+set x [expr {$px - 1.4}]
+rect metal2 [expr {$x3 - 0.16}] [expr {$py - 0.16}] $x [expr {$py + 0.16}]
+v2 $x $py
+wire3 $x $py $px $py
+set y [expr {[lindex $pb_bias 1] - 1.9}]
+rect metal1 [expr {$x0 - 0.16}] [expr {$ry + 28.0}] [expr {$x0 + 0.16}] [expr {$y + 0.16}]
+v1 $x0 $y
+rect metal2 $pb_x [expr {$y - 0.16}] [expr {$x0 + 0.16}] [expr {$y + 0.16}]
+v2 $pb_x $y
+wire3 $pb_x $y $pb_x [lindex $pb_bias 1]
+
+# A1: above A1, ends at the bottom, strip 0 on pb and strip 3 on pb_a1; the MIM east of it.
+lassign [pt a1 pb] px py
+set rx [expr {$px + 1.5}]
+set ry 251.0
+place_at sky130_fd_pr__res_high_po_0p35 xrpb1 $rx $ry $res
+chain $rx $ry 1
+set land [expr {$ry - 0.8}]
+set x0 [strip_x $rx 0]
+set x3 [strip_x $rx 3]
+foreach x [list $x0 $x3] {
+    rect metal1 [expr {$x - 0.16}] [expr {$land - 0.16}] [expr {$x + 0.16}] [expr {$ry + 1.0}]
+    stack [list $x $land] 1 4
+}
+north $x0 $land $track_pb
+v4 $x0 $track_pb
+north $x3 $py $land
+rect metal4 $px [expr {$py - 0.2}] [expr {$x3 + 0.2}] [expr {$py + 0.2}]
+v3 $px $py
+set mx [expr {$rx + 5.0}]
+set my [expr {$ry + 1.0}]
+place_at sky130_fd_pr__cap_mim_m3_1 xcpb1 $mx $my $mim
+rect metal4 [expr {$x3 - 0.2}] [expr {$my + 1.0}] [expr {$mx + 1.0}] [expr {$my + 2.0}]
+rect metal4 [expr {$x3 - 0.2}] [expr {$land - 0.25}] [expr {$x3 + 0.2}] [expr {$my + 2.0}]
+set a1_vin_x [expr {[lindex [at a1 29.5 0] 0]}]
+rect metal4 [expr {$mx + 18.36}] [expr {$my + 8.0}] [expr {$a1_vin_x + 0.2}] [expr {$my + 8.8}]
+
+# A2: above A2, ends at the bottom, strip 0 on pb and strip 3 on pb_a2 through a metal2 jog to
+# A2's pb stub; the MIM east of a1o's riser.
+lassign [pt a2 pb] sx sy
+set jog_y [expr {$sy + 2.6}]
+rect metal2 [expr {$sx - 0.16}] $sy [expr {$sx + 0.16}] [expr {$jog_y + 0.19}]
+set rx 191.0
+set ry 130.0
+place_at sky130_fd_pr__res_high_po_0p35 xrpb2 $rx $ry $res
+chain $rx $ry 1
+set x0 [strip_x $rx 0]
+set x3 [strip_x $rx 3]
+set mx 212.0
+set my 128.0
+rect metal1 [expr {$x3 - 0.16}] [expr {$jog_y - 0.16}] [expr {$x3 + 0.16}] [expr {$ry + 1.0}]
+v1 $x3 $jog_y
+rect metal2 [expr {$x3 - 0.16}] [expr {$jog_y - 0.19}] [expr {$mx + 1.0}] [expr {$jog_y + 0.19}]
+stack [list [expr {$mx + 0.8}] $jog_y] 2 4
+rect metal4 [expr {$mx + 0.5}] [expr {$jog_y - 0.25}] [expr {$mx + 1.1}] [expr {$my + 1.0}]
+set land [expr {$ry - 1.2}]
+rect metal1 [expr {$x0 - 0.16}] [expr {$land - 0.16}] [expr {$x0 + 0.16}] [expr {$ry + 1.0}]
+stack [list $x0 $land] 1 4
+north $x0 $land $track_pb_low
+v4 $x0 $track_pb_low
+place_at sky130_fd_pr__cap_mim_m3_1 xcpb2 $mx $my $mim
+north [expr {$mx + 18.6}] [expr {$my + 1.0}] $track_pb_low
+v3 [expr {$mx + 18.6}] $track_pb_low
+
+# The pb and pc tracks run over metal3 plates on VIN, so that their capacitance goes to VIN
+# and not to the substrate. VIN risers that cross a plate are tied to it.
+rect metal3 94 [expr {$track_pc - 3.0}] [expr {$x_pb - 2.0}] [expr {$track_pb + 3.0}]
+rect metal3 [expr {[lindex $pb_an 0] - 1.0}] [expr {$track_pb_low - 2.5}] [expr {$x_pb + 2.5}] [expr {$track_pb_low + 2.5}]
+v3 [lindex [pt ota vin] 0] $track_pc
+v3 [lindex [at a1 29.5 0] 0] $track_pc
+foreach leaf {pullup a2} {
+    v3 [lindex [pt $leaf vin] 0] $track_pb_low
+}
+
+# pc: only the error amplifier and A1 take it, from the track above the top row.
 set pc_bias [pt bias pc]
 set x [expr {[lindex $pc_bias 0] + 5.5}]
 wire3 [lindex $pc_bias 0] [lindex $pc_bias 1] $x [lindex $pc_bias 1]
@@ -318,14 +443,14 @@ v4 $x $track_pc
 set pc_start $x
 
 set pc_ota [pt ota pc]
-set x [expr {[lindex $pc_ota 0] + 6.5}]
+set x [expr {[lindex $pc_ota 0] + 3.5}]
 wire3 [lindex $pc_ota 0] [lindex $pc_ota 1] $x [lindex $pc_ota 1]
 stack [list $x [lindex $pc_ota 1]] 3 4
 north $x [lindex $pc_ota 1] $track_pc
 v4 $x $track_pc
 
 set pc_a1 [pt a1 pc]
-set x [expr {[lindex $pc_a1 0] + 6.5}]
+set x [expr {[lindex $pc_a1 0] + 2.5}]
 wire3 [lindex $pc_a1 0] [lindex $pc_a1 1] $x [lindex $pc_a1 1]
 stack [list $x [lindex $pc_a1 1]] 3 4
 north $x [lindex $pc_a1 1] $track_pc
@@ -357,7 +482,7 @@ wire3 {*}[pt ota out] {*}[pt a1 in] 0.6
 
 # a1o: A1's east side to A2's input stub.
 set a1o [pt a1 out]
-set x [expr {[lindex $a1o 0] + 2.5}]
+set x [expr {[lindex $a1o 0] + 6.5}]
 wire3 [lindex $a1o 0] [lindex $a1o 1] $x [lindex $a1o 1]
 stack [list $x [lindex $a1o 1]] 3 4
 north $x [lindex $a1o 1] $track_a1o

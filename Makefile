@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps tables tables-all layouts pictures sim signoff crossings model-records test pending clean
 
-DRAWN := an cfb a2 pass
+DRAWN := an cfb a2 pass ota a1
 LAYOUTS := $(foreach block,$(DRAWN),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -20,7 +20,7 @@ XMcasinp foldp ncas drainp gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * 0.2 V of VDS at every corner whatever the threshold.
 XMcasbias ncas pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA off pb
 XMcasdio ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ cascode density
-XRshift shift tail gnd sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.2 V at 2 uA
+XRshift shift tail gnd sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, 0.2 V at 2 uA, ten drawn segments of 10 um
 * XMcasbias's drain junction and gate-drain capacitance put VIN ripple on ncas, 125 kOhm above
 * the tail, and the input cascodes pass it to the pair's drains. The pair's gate-drain
 * capacitance then couples it into VREF's 10 kOhm source but not into fb, which C_FF holds, so
@@ -51,5 +51,5 @@ XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=5.6 nf=2 ad=2.3 as=2.3 pd=8.
 * GAIN SETTING
 * The output sits at the diode's level when balanced, so this resistor carries no DC current
 * and holds the gain near 22 dB, which keeps the whole chain at 36 to 40 dB.
-XRgain out dio gnd sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kOhm
+XRgain out dio gnd sky130_fd_pr__res_high_po_0p35 l=230 $ 230 kOhm, ten drawn segments of 23 um
 .ends ota

@@ -414,8 +414,8 @@ proc resistor {name x top segments length first last} {
     return [list $x0 $x1]
 }
 set res_top 28.6
-lassign [resistor xrshift 101.6 $res_top 10 10 $tail_high $shift_bus] shift_first shift_last
-lassign [resistor xrgain 112.0 $res_top 10 23 $out_low $dio_low] gain_first gain_last
+lassign [resistor xrshift 101.6 $res_top 10 8.29 $tail_high $shift_bus] shift_first shift_last
+lassign [resistor xrgain 112.0 $res_top 10 19.645 $out_low $dio_low] gain_first gain_last
 
 # BUSES
 bus $inp_low $inp_x [expr {$pair_last - $pair_pitch}]

@@ -142,8 +142,8 @@ set drainp_two 17.9
 set upper_bottom 18.6
 set inp_high 29.6
 set inn_high 30.4
-set gnd_bus 31.2
-set dio_low 32.0
+set dio_low 31.2
+set gnd_bus 32.0
 set out_low 32.8
 set tail_high 33.6
 set drainn_high 34.4
@@ -244,28 +244,31 @@ foreach row {lower upper} order [list $lower_order $upper_order] {
 set pair_last [expr {$pair_right - $pair_half}]
 
 # NMOS ROW
-# Mirror units of one 4 um finger, D A B B A D, A being XMdio and B XMout. Then the tail, the
-# input cascodes either side of the cascode diode, and the ncas capacitor in two fingers.
+# From the left: the ncas capacitor in two fingers, the input cascodes either side of the
+# cascode diode, the tail, and the mirror. The mirror sits at the right end, next to the PMOS
+# cascodes and XRgain, so that out and dio stay short. Its units are one 4 um finger each,
+# D A B B A D, A being XMdio and B XMout.
 set mirror_w 4
 set mirror_l 5.6
 set mirror_half [half $mirror_l 1]
 set mirror_pitch [expr {2 * $mirror_half + $gap}]
 set mirror_order {D A B B A D}
+set mirror_left [expr {$spine_right - 0.6 - [llength $mirror_order] * $mirror_pitch + $gap}]
 set index 0
 set count [dict create A 0 B 0 D 0]
 foreach kind $mirror_order {
-    set x [expr {$row_left + $mirror_half + $index * $mirror_pitch}]
+    set x [expr {$mirror_left + $mirror_half + $index * $mirror_pitch}]
     dict incr count $kind
     lassign [mos nfet "xmirror[string tolower $kind][dict get $count $kind]" $x $n_bottom \
         $mirror_w $mirror_l 1 top] pad_low pad_high
     switch $kind {
         D {
             if {$index == 0} {
-                rect metal1 [expr {$spine_left + 0.075}] $n_bottom [expr {$x + $mirror_half - 0.03}] $pad_high
-            } else {
                 rect metal1 [expr {$x - $mirror_half + 0.03}] [expr {$gnd_bus - 0.16}] \
                     [expr {$x + $mirror_half - 0.03}] $pad_high
                 via1 $x $gnd_bus
+            } else {
+                rect metal1 [expr {$x - $mirror_half + 0.03}] $n_bottom [expr {$spine_right + 0.425}] $pad_high
             }
         }
         A - B {
@@ -276,11 +279,10 @@ foreach kind $mirror_order {
     }
     incr index
 }
-set mirror_first [expr {$row_left + $mirror_half + $mirror_pitch}]
-set mirror_end [expr {$row_left + [llength $mirror_order] * $mirror_pitch - $gap}]
+set mirror_first [expr {$mirror_left + $mirror_pitch}]
 
 set tail_l 1
-set tail_x_pos [expr {$mirror_end + $gap + [half $tail_l 6]}]
+set tail_x_pos [expr {$mirror_left - $gap - [half $tail_l 6]}]
 lassign [mos nfet xmtail $tail_x_pos $n_bottom 2 $tail_l 6 top] pad_low pad_high
 for {set k 0} {$k <= 6} {incr k} {
     stub [strip $tail_x_pos $tail_l 6 $k] $n_bottom [expr {$k % 2 == 0 ? $gnd_bus : $tail_high}]
@@ -288,9 +290,9 @@ for {set k 0} {$k <= 6} {incr k} {
 stub $tail_x_pos $pad_high $nb_bus
 
 set cas_l 0.5
-set casinn_pos [expr {$tail_x_pos + [half $tail_l 6] + $gap + [half $cas_l 1]}]
-set casdio_pos [expr {$casinn_pos + 2 * [half $cas_l 1] + $gap}]
-set casinp_pos [expr {$casdio_pos + 2 * [half $cas_l 1] + $gap}]
+set casinp_pos [expr {$tail_x_pos - [half $tail_l 6] - $gap - [half $cas_l 1]}]
+set casdio_pos [expr {$casinp_pos - 2 * [half $cas_l 1] - $gap}]
+set casinn_pos [expr {$casdio_pos - 2 * [half $cas_l 1] - $gap}]
 foreach {name x w source drain} [list \
         xmcasinn $casinn_pos 10 $drainn_high $foldn_low \
         xmcasdio $casdio_pos 4 $shift_bus $ncas_low \
@@ -302,7 +304,7 @@ foreach {name x w source drain} [list \
 }
 
 set cap_l 10
-set cncas_pos [expr {$casinp_pos + [half $cas_l 1] + $gap + [half $cap_l 2]}]
+set cncas_pos [expr {$casinn_pos - [half $cas_l 1] - $gap - [half $cap_l 2]}]
 lassign [mos nfet xcncas $cncas_pos $n_bottom 6 $cap_l 2 top] pad_low pad_high
 foreach k {0 1 2} {
     stub [strip $cncas_pos $cap_l 2 $k] $n_bottom $gnd_bus
@@ -428,9 +430,10 @@ bus $tail_mid $tail_x $pair_last
 bus $drainn_two $drainn_x $pair_last
 bus $drainp_two $drainp_x $pair_last
 
-bus $gnd_bus [expr {$spine_left + 0.25}] [expr {$spine_right + 0.25}]
-bus $dio_low $mirror_first $gain_last
-bus $out_low $mirror_first [expr {$width - 1.0}]
+# The gnd bus runs on between out and dio as far as XRgain.
+bus $gnd_bus [expr {$spine_left + 0.25}] [expr {$gain_last + 0.8}]
+bus $dio_low [expr {$mirror_first - $mirror_half}] $gain_last
+bus $out_low [expr {$mirror_first - $mirror_half}] [expr {$width - 1.0}]
 bus $tail_high $tail_x $shift_first
 bus $drainn_high $drainn_x $casinn_pos
 bus $drainp_high $drainp_x $casinp_pos
@@ -440,7 +443,7 @@ bus $shift_bus [strip $casdio_pos $cas_l 1 0] $shift_last
 bus $ncas_low $casdio_pos $ncas_x
 
 bus $nb_bus $tail_x_pos [expr {$width - 1.0}]
-bus $ncas_gate $casinn_pos $ncas_x
+bus $ncas_gate $cncas_pos $ncas_x
 bus $dio_gate $mirror_first $dio_x
 bus $vin_bus [expr {$spine_left + 0.25}] [expr {$nspine_right + 0.25}]
 bus $foldn_high $row_left $foldn_x

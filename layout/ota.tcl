@@ -158,12 +158,12 @@ set nb_bus 50.9
 set ncas_gate 51.7
 set dio_gate 52.5
 set ntap_low 53.3
-set vin_bus 54.1
-set foldn_high 54.9
-set foldp_high 55.7
-set out_high 56.5
-set dio_high 57.3
-set ncas_high 58.1
+set dio_high 54.1
+set foldp_high 54.9
+set out_high 55.7
+set foldn_high 56.5
+set ncas_high 57.3
+set vin_bus 58.1
 set p_bottom 58.8
 set pb_bus 73.1
 set pc_bus 73.9
@@ -416,8 +416,8 @@ proc resistor {name x top segments length first last} {
     return [list $x0 $x1]
 }
 set res_top 28.6
-lassign [resistor xrshift 101.6 $res_top 10 8.29 $tail_high $shift_bus] shift_first shift_last
-lassign [resistor xrgain 112.0 $res_top 10 19.645 $out_low $dio_low] gain_first gain_last
+lassign [resistor xrshift 101.6 $res_top 10 9.13 $tail_high $shift_bus] shift_first shift_last
+lassign [resistor xrgain 112.0 $res_top 10 22.13 $out_low $dio_low] gain_first gain_last
 
 # BUSES
 bus $inp_low $inp_x [expr {$pair_last - $pair_pitch}]

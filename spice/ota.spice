@@ -20,16 +20,16 @@ XMcasinp foldp ncas drainp gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * 0.2 V of VDS at every corner whatever the threshold.
 XMcasbias ncas pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA off pb
 XMcasdio ncas ncas shift gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ cascode density
-XRshift1 shift shift1 gnd sky130_fd_pr__res_high_po_0p35 l=8.29 $ 98 kOhm in all, 0.2 V at 2 uA
-XRshift2 shift1 shift2 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift3 shift2 shift3 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift4 shift3 shift4 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift5 shift4 shift5 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift6 shift5 shift6 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift7 shift6 shift7 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift8 shift7 shift8 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift9 shift8 shift9 gnd sky130_fd_pr__res_high_po_0p35 l=8.29
-XRshift10 shift9 tail gnd sky130_fd_pr__res_high_po_0p35 l=8.29
+XRshift1 shift shift1 gnd sky130_fd_pr__res_high_po_0p35 l=9.13 $ 100 kOhm in all, 0.2 V at 2 uA
+XRshift2 shift1 shift2 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift3 shift2 shift3 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift4 shift3 shift4 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift5 shift4 shift5 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift6 shift5 shift6 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift7 shift6 shift7 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift8 shift7 shift8 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift9 shift8 shift9 gnd sky130_fd_pr__res_high_po_0p35 l=9.13
+XRshift10 shift9 tail gnd sky130_fd_pr__res_high_po_0p35 l=9.13
 * XMcasbias's drain junction and gate-drain capacitance put VIN ripple on ncas, 125 kOhm above
 * the tail, and the input cascodes pass it to the pair's drains. The pair's gate-drain
 * capacitance then couples it into VREF's 10 kOhm source but not into fb, which C_FF holds, so
@@ -60,17 +60,17 @@ XMout out dio gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=5.6 nf=2 ad=2.3 as=2.3 pd=8.
 * GAIN SETTING
 * The output sits at the diode's level when balanced, so this resistor carries no DC current
 * and holds the gain near 22 dB, which keeps the whole chain at 36 to 40 dB.
-* Both resistors are ten segments of the drawn res_high_po_0p35 model, as laid out. Their lengths
-* give the 224 and 98 kOhm of the w 0.35 res_high_po that the gain was set with, counting the
-* 590 Ohm of end contact in every segment.
-XRgain1 out gain1 gnd sky130_fd_pr__res_high_po_0p35 l=19.645 $ 224 kOhm in all
-XRgain2 gain1 gain2 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain3 gain2 gain3 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain4 gain3 gain4 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain5 gain4 gain5 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain6 gain5 gain6 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain7 gain6 gain7 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain8 gain7 gain8 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain9 gain8 gain9 gnd sky130_fd_pr__res_high_po_0p35 l=19.645
-XRgain10 gain9 dio gnd sky130_fd_pr__res_high_po_0p35 l=19.645
+* Both resistors are ten segments of the drawn res_high_po_0p35 model, as laid out. Every
+* segment adds about 0.96 kOhm of end contact, so the segments are shorter than a tenth of the
+* single 230 and 100 um devices that the gain was set with, and give the same resistance.
+XRgain1 out gain1 gnd sky130_fd_pr__res_high_po_0p35 l=22.13 $ 230 kOhm in all
+XRgain2 gain1 gain2 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain3 gain2 gain3 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain4 gain3 gain4 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain5 gain4 gain5 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain6 gain5 gain6 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain7 gain6 gain7 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain8 gain7 gain8 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain9 gain8 gain9 gnd sky130_fd_pr__res_high_po_0p35 l=22.13
+XRgain10 gain9 dio gnd sky130_fd_pr__res_high_po_0p35 l=22.13
 .ends ota

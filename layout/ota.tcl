@@ -78,7 +78,8 @@ proc bus {y x0 x1} {
     rect metal2 [expr {$x0 - 0.16}] [expr {$y - 0.16}] [expr {$x1 + 0.16}] [expr {$y + 0.16}]
 }
 
-# Metal3 column joining buses at the given levels
+# Metal3 column joining buses at the given levels. The input columns run on down to their
+# ports on the bottom edge.
 proc column {x levels} {
     foreach y $levels {
         via2 $x $y
@@ -118,10 +119,11 @@ proc vtap {diff contact x0 y0 y1} {
 }
 
 # FLOORPLAN
-# Four rows, bottom to top: the input pair in two rows, the NMOS row (mirror, tail, cascodes),
-# and the PMOS row (folding sources, cascodes, cascode bias). Each row's sources and drains
-# leave on metal1 stubs to metal2 buses in the band beside it, and metal3 columns join a net's
-# buses across bands. Tap spines run up both ends of the NMOS rows and of the PMOS row.
+# Four rows, bottom to top: the input pair in two rows, the NMOS row (capacitor, cascodes,
+# tail, mirror) and the PMOS row (folding sources, cascodes, cascode bias). Each row's sources
+# and drains leave on metal1 stubs to metal2 buses in the band beside it, and metal3 columns
+# join a net's buses across bands. Tap spines run up both ends of the NMOS rows and of the
+# PMOS row.
 set width 119.0
 set height 78.5
 set gap 0.7

@@ -3,7 +3,7 @@ units microns
 source layout/draw.tcl
 
 # FLOORPLAN
-set mos_w 8
+set mos_w 8.72
 set mos_l 5.6
 set stripe_l 100
 set mid_y -1.3        ;# mid strap, under the MIM's south edge
@@ -15,8 +15,8 @@ set gnd_y 2.5         ;# li bridge between the substrate rings
 # The bottom plate (metal3) runs 1.46 past the box on the east, where a
 # metal4 strip of its own sits. The top plate is inset 0.395 from the box.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w 24
-dict set p l 24
+dict set p w 25.06
+dict set p l 25.06
 lassign [place sky130_fd_pr__cap_mim_m3_1 xmim 0 0 $p] mim_x1 mim_y1 mim_x2 mim_y2
 
 # MOS CAPACITOR

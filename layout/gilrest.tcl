@@ -60,7 +60,7 @@ array set port {
     pullup,gnd {1 102.93}    pullup,pb {14.895 105.5}
     an,vin {-19.5 9.4}       an,gnd {-19.5 -3.0}     an,nb {23.6 0}
     an,pb {-14.0 18.2}       an,out {-24.0 7.5}      an,fb {22.0 3.4}
-    cfb,bot {31.25 8.35}     cfb,gnd {35.12 2.5}
+    cfb,bot {32.31 9.07}     cfb,gnd {36.18 2.5}
     a2,vin {-0.41 6.065}     a2,gnd {3.09 -0.445}    a2,in {5.335 -2.6}
     a2,nb {11.55 -2.6}       a2,pb {5.205 9.245}     a2,out {13.2 2.885}
     a2,rf {24.385 5.2}
@@ -500,7 +500,7 @@ east $track_a1o [lindex $a2_in 0] $x
 set gate_y [lindex [at an 0 48.3] 1]
 lassign [at pass -40 0] strip_x
 set gate_x [expr {$strip_x - 4.0}]
-lassign [at cfb 12 24.6] tab_x tab_y
+lassign [at cfb 12 25.66] tab_x tab_y
 east $gate_y [expr {$tab_x - 1}] [expr {$gate_x + 1.5}] 2.0
 north $tab_x $tab_y $gate_y 1.2
 v4 $tab_x $gate_y

@@ -4,8 +4,8 @@
 * The MOS capacitor sets about 75 % of the series value. Its oxide capacitance follows the pass
 * device's overlap and junction capacitance over corners, where the MIM alone moves 12 % with
 * the cap corner and leaves the cancellation no room between 0.9 and 1.
-xmim top mid sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, top plate on the gate
-XMmos mid bot mid gnd sky130_fd_pr__nfet_01v8 w=8 l=5.6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.35 pF, gate on an_out near 1 V, channel on mid at 0 V
+xmim top mid sky130_fd_pr__cap_mim_m3_1 w=25.06 l=25.06 $ 1.3 pF, top plate on the gate
+XMmos mid bot mid gnd sky130_fd_pr__nfet_01v8 w=8.72 l=5.6 ad=2.53 as=2.53 pd=18.02 ps=18.02 $ 0.38 pF, gate on an_out near 1 V, channel on mid at 0 V
 
 * MID BIAS
 * 2 MOhm to ground puts the series corner near 60 kHz, so 1 MHz loses under 1 %.

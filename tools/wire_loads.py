@@ -12,6 +12,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 SECTION = "* WIRE LOADS"
 PREFIX = "cw_"
 INSIDE = "inside"
+KIT = "sky130_fd_pr__"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 HEADER = """* WIRE LOADS
@@ -41,7 +42,7 @@ def subcircuits(text):
     result = {}
     name = None
     for line in text.splitlines():
-        words = line.split()
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -77,7 +78,8 @@ def core_nets(core, top):
     for name, nets, cell in body["instances"]:
         for net in nets:
             to_top.setdefault(net, f"xcore_{net}")
-        leaves[name] = (cell, nets)
+        if not cell.startswith(KIT):
+            leaves[name] = (cell, nets)
     return to_top, leaves
 
 

@@ -120,20 +120,79 @@ echo "transistor_psr_10m_db = $&psr"
 """
 
 
+def core_lines():
+    # gilrest_core's own device lines and the pb net that each block instance takes
+    devices, block_pb = [], {}
+    inside = False
+    for line in (ROOT / "spice" / "gilrest_core.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "gilrest_core":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            cell = [word for word in words if "=" not in word][-1]
+            if cell.startswith("sky130_fd_pr__"):
+                devices.append(words)
+            elif cell in BLOCKS or cell == "bias":
+                block_pb[cell] = words
+    return devices, block_pb
+
+
+def pb_filter(block):
+    # The devices between pb and a block's own pb net in gilrest_core, renamed for the block's
+    # private bias. Returns the lines and the net the block takes.
+    devices, instances = core_lines()
+    ports = {"ota": 7, "a1": 6, "a2": 6, "an": 4, "pullup": 4}
+    words = instances.get(block)
+    if words is None or block not in ports:
+        return [], f"pb_{block}"
+    net = words[ports[block]]
+    if net == "pb":
+        return [], f"pb_{block}"
+    reach, lines, changed = {net}, [], True
+    chosen = set()
+    while changed:
+        changed = False
+        for index, device in enumerate(devices):
+            nets = set(word for word in device[1:] if "=" not in word and not word.startswith("sky130"))
+            if index not in chosen and nets & reach:
+                chosen.add(index)
+                reach |= nets - {"pb", "vin", "gnd"}
+                changed = True
+    rename = {"pb": f"pb_{block}", "vin": f"vin_{block}", "gnd": "0"}
+    for index in sorted(chosen):
+        device = devices[index]
+        renamed = [f"{device[0]}_{block}"]
+        for word in device[1:]:
+            if "=" in word or word.startswith("sky130"):
+                renamed.append(word)
+            else:
+                renamed.append(rename.get(word, f"{word}_{block}"))
+        lines.append(" ".join(renamed))
+    return lines, f"{net}_{block}"
+
+
 def block_deck(op):
     lines = []
     control = []
     for block, spec in BLOCKS.items():
         lines.append(f"* {block.upper()}")
         lines.append(f"vdd_{block} vin_{block} 0 dc {number(op['vin'])} ac 0")
+        line = spec["line"]
         if spec["bias"]:
             lines.append(f"iibias_{block} vin_{block} ibias_{block} dc {{ibias}}")
             lines.append(f"ribias_{block} vin_{block} ibias_{block} 20meg")
             lines.append(f"cibias_{block} vin_{block} ibias_{block} 50f")
             lines.append(f"xbias_{block} vin_{block} 0 ibias_{block} nb_{block} pb_{block} pc_{block} bias")
+            filtered, net = pb_filter(block)
+            lines.extend(filtered)
+            line = line.replace(f" pb_{block} ", f" {net} ")
         for port, node in spec["ports"].items():
             lines.append(f"vh_{block}_{port} h_{block}_{port} 0 dc {number(op[node])} ac 0")
-        lines.append(spec["line"])
+        lines.append(line)
         lines.append("")
 
         currents = " ".join(f"i(vh_{block}_{port})" for port in spec["ports"])
@@ -163,12 +222,13 @@ echo "pass_current = $&pass_current"
 
 def wire_loads():
     loads = {}
-    pattern = re.compile(r"^(cw_\w+)\s+(\S+)\s+gnd\s+([0-9.]+)([fp])\s*$", re.IGNORECASE)
+    pattern = re.compile(r"^(cw_\w+)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)([fp])\s*$", re.IGNORECASE)
     for line in (ROOT / "spice" / "gilrest_core.spice").read_text().splitlines():
         match = pattern.match(line.strip())
-        if match:
-            scale = 1e-15 if match.group(4).lower() == "f" else 1e-12
-            loads[match.group(2)] = float(match.group(3)) * scale
+        if match and "gnd" in (match.group(2), match.group(3)):
+            node = match.group(3) if match.group(2) == "gnd" else match.group(2)
+            scale = 1e-15 if match.group(5).lower() == "f" else 1e-12
+            loads[node] = loads.get(node, 0.0) + float(match.group(4)) * scale
     return loads
 
 

@@ -138,6 +138,53 @@ None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of i
 
 **VOUT shorted to ground.** The short bench holds VOUT through 50 mOhm for 60 us from 10 mA. The loop drives the gate to its floor, the pass array gives 94 to 108 mA on the first release's circuit, and after the release the 1 uF charges at that current with no overshoot. No current limit is added, because charging the 1 uF within the start-up row needs about 50 mA.
 
+## Drawing and assembly
+
+**A wider pass array does not bring the cancellation into its window.** At ff, 85 C and 1.75 V the pass device's gm/gds is 14.5 with 3000/0.25 (pass_dev at the crossing ff_hot_low). 6000/0.25 gives 19.0, 4500/0.25 gives 17.7 and 4500/0.35 gives 22.4 (scratch configurations, schematic pass device). We tried the doubled array because its C_GD moves least with VIN: -9.0 % from 1.8 to 1.95 V at ff_hot, against -14.6 % today. The longer 4000/0.35 array moves -20 %. On a scratch copy the path was doubled with the drawn blocks: two extracted pass arrays, C_FB at 1.8 times (the drawn C_FB and a 0.8 copy), and A2's output stage doubled (eight XMp units, XMsink twice as wide, XRs halved, schematic). The figures from vin_share and peer (VIN 1.8 V) were:
+
+| corner | cancellation 1.8 / 1.95 V, doubled | gain over the peer, doubled | cancellation, today's array | gain over the peer, today's array |
+|---|---|---|---|---|
+| tt | 1.017 / 0.961 | 10.4 dB | 1.046 / 1.014 | 9.56 dB |
+| ss_cold | 1.41 / 1.18 | 4.77 dB | 1.54 / 1.26 | 8.67 dB |
+| ff_hot | 0.815 / 0.833 | 6.60 dB | 0.856 / 0.851 | 5.93 dB |
+
+With two whole A2s instead, ff_hot reached 0.921 and 0.960 and 8.2 dB, but tt read 1.21 to 1.33 with an A2 share of 0.09, ss_cold fell to -1.6 dB and Iq rose to 139 uA at tt. The cancellation misses its window between corners, not between 1.8 and 1.95 V at ff_hot (0.856 against 0.851 today), so a flatter C_GD does not close it. The doubled array also carries 239 mA with its gate at 0.1 V at ff_hot_low, which would need the current limit of finding R31, and needs its gate 32 mV nearer VIN at no load (no-load VOUT 1.512 V at ff_hot). It meets gm/gds at the crossing and the peer row at ff_hot, loses the peer row at ss_cold, and leaves every cancellation row missed, so today's array is kept. This is the fourth recorded attempt on the cancellation.
+
+**The kit's MIM generator stops at 30 um.** It silently draws a 70 um request as 30 by 30. C_FF is six 28.47 um units in parallel in both the layout and the schematic, which equals the single plate at tt and is within 1 % at the cap corners. Magic adds 0.45 pF of coupling between the plates' metal4 and metal3, so the drawn C_FF reads 10.28 pF at tt and its zero moves from 540 to 503 kHz; the 10 mA margin moved by less than 0.1 degree.
+
+**The generator draws only res_high_po_0p35.** LVS compares a resistor's total length after series merging, and each drawn segment adds about 0.96 kOhm of end contact in the sign-off models. Ten segments of 23 um raised the error amplifier's gain by 0.3 dB, and filter segments of 88 um (matched against another copy of the kit's models) sat 12 % low and moved pc by 36 mV. XRgain and XRshift are now ten segments of 22.13 and 9.13 um, and every filter segment is 100 um, each sized against the models that the decks include.
+
+**A schematic fault stops reaching the whole-circuit benches once its block is drawn.** The divider's top-resistor fault changed only the schematic, and the models configuration simulates the extracted divider. It now sits in the divider's own configuration, where LVS catches it, and a layout splice of a dummy into the bottom string takes its place under regulate (1.4331 V at tt on the patched copy).
+
+**Long rows without taps.** The first error amplifier had taps only at the row ends, and Magic reported 71 latch-up errors (diffusion more than 15 um from a tap). Tap strips now run under the bus bands.
+
+**The extracted error amplifier puts more VIN on eo.** With the fold buses next to the VIN bus the gain over the peer at tt fell to 8.5 dB. With VIN moved next to the PMOS row it read 10.5 dB, but eo's VIN share at 10 MHz stays 0.034 against 0.009 on the schematic, and the cancellation figure reads 1.46 at tt. Removing every wiring capacitance on foldn and foldp restores 0.008. Two more layouts made it worse and were reverted; the cause is not found.
+
+**nb picked up VIN in the channel.** The first assembly ran nb, pb and pc side by side in the channel between the rows. The extraction gave nb 18 fF to VIN-referred lines (4.6 fF to VIN, 9.9 fF to pb, 3.4 fF to pc), and with those loads vin_share at tt read an A2 share of 0.41 and a cancellation of 3.1 (scratch copies with one group of loads each). nb now lies between two ground tracks, no VIN-referred wire crosses it, and the bottom row takes it along the bottom edge: 1.65 fF to VIN.
+
+**pb's capacitance to the substrate reached the gate.** pb runs over the whole regulator, and even over metal3 plates on VIN its tracks held 55 fF to ground. With that load alone the A2 share at tt read 0.23 and the gain over the peer 2.0 dB. Giving one block at a time a clean copy of the bias showed where it enters: the error amplifier's folding sources (0.18), A1's source (0.11) and A2's XMx (0.10), while A_N and the pull-up do not care (0.03, the level with no pb load at all). The three take pb through 100 kOhm each at the top level, and A1 and A2 get a 0.6 pF MIM to VIN behind it; the folding sources' own gate capacitance does that for the error amplifier. The A2 share at tt is 0.055 and the gain over the peer 7.6 dB. The bias's drawing had met the same coupling inside the bias (each fF of pb to ground let about 7e-4 of the ripple past the filter), and its lines run over a well and a VIN plate there.
+
+**C_FB sized with the assembled gate net.** The assembled gate net holds 24 fF to ground and 1.3 fF to VIN beyond the leaves, against the 15 fF estimate, and 0.03 fF to an_out with the grounded shield between them. C_FB was scaled with its MIM side and its MOS width together, on scratch copies with the drawn C_FB redrawn:
+
+| C_FB | gain over the peer tt / ss_cold / ff_hot |
+|---|---|
+| 0.70 | 4.52 / 5.72 / 3.20 dB |
+| 0.85 | 6.02 / 6.80 / 4.22 dB |
+| 1.00 | 7.61 / 6.81 / 5.37 dB |
+| 1.06 | 8.23 / 6.46 / 5.87 dB |
+| 1.09 | 8.52 / 6.23 / 6.13 dB |
+| 1.15 | 9.04 / 5.66 / 6.66 dB |
+
+The gain over the peer rises with C_FB at tt even where the cancellation figure reads 1.38, because that figure counts eo's and A2's quadrature share as negative capacitance. C_FB is 1.09 times the first release's: a 25.06 um MIM and an 8.72 um MOS capacitor.
+
+**LVS refuses the wire loads.** The generated loads in gilrest_core are ideal capacitors, which LVS refuses. The top's configuration reads the core from a copy that make layouts writes without the lines starting with cw_.
+
+**Magic refuses a via4 over a MIM's plate.** The plate's own contacts sit under it. The gate bus leaves A_N's input plate through a metal4 tongue off its top edge, and C_FB's through its top tab.
+
+**The top was built from a stale leaf.** make rebuilt the top only when a leaf in DRAWN changed, and the error amplifier was not yet in DRAWN, so the top carried an older copy with other resistor segments and LVS read 82.9 against 91.3 um. Every leaf is in DRAWN now, and the top depends on all of them.
+
+**The wire-load script first counted nothing.** It named the leaves' ports by the core's nets (an_in) where the top's extraction names them by the top's (gate), so every leaf capacitance was lumped into ground and gate to ground read 145 fF. The ports are mapped through the core to the top's names, which gives 24 fF, and a test now holds a known answer.
+
 ## Model
 
 The model (model/gilrest.va) writes each block as the admittances that its bench measures with every port held at the regulated operating point. The model bench (tools/model_bench.py) finds that operating point in the whole circuit at 10 mA, holds each block alone at it, drives each port and VIN in turn from 10 kHz to 100 MHz, and fits each admittance as g/(1 + s/2 pi fp) + s c. The pass device is a square law with channel-length modulation, matched to its gm, gds and current there. The first run at tt gave -69.42 dB of PSR at 10 MHz from the model against -69.67 dB from the transistors, and a replay deviation of 8.37 mV against the transistors' 8.71 mV from regulate (`signoff sim signoff/gilrest.toml model --corner tt`, 2026-12-25).

@@ -353,6 +353,67 @@ plan, also without simulation.
      - Not mended. The A_N local loop keeps -7.6 dB of peak loop gain at
        ss_cold. C_FB is sized again once the assembled gate net is known.
      - ``vin_share`` (row cancellation_bound, pending), ``anloop``
+   * - R31
+     - ff_hot, no load, pass array 1.5 to 2 times wider. Each doubling of W
+       needs the gate about 28 mV nearer VIN, where A2 has no headroom, and
+       the short current grows past straps sized for 100 mA.
+     - serious
+     - The wider array was tried and not kept. 6000/0.25 gives gm/gds 19.0
+       at ff, 85 C, 1.75 V (14.5 today), but needs the gate 32 mV nearer VIN
+       (no-load VOUT 1.512 V at ff_hot) and carries 239 mA with its gate at
+       0.1 V. With C_FB and A2's output doubled with it, the gain over the
+       peer was 6.6 dB at ff_hot but 4.8 dB at ss_cold, and the
+       cancellation still missed between corners (design notes).
+     - ``pass_dev`` at ff_hot_low (crossings), ``vin_share``, ``peer`` and
+       ``iq`` on scratch copies
+   * - R35
+     - tt and ss_cold, after assembly. The rows ran on leaf layouts with a
+       15 fF estimate for the gate net, and a few fF between the gate and
+       an_out would push the cancellation past its bound.
+     - serious
+     - tools/wire_loads.py writes the top's inter-block capacitances into
+       gilrest_core (24 fF gate to ground, 1.3 fF to VIN, 0.03 fF to an_out
+       past a grounded shield), and ``make wire-check`` in CI prints their
+       drift from the current extraction. C_FB was sized again with them:
+       1.09 times, which gives 8.5, 6.2 and 6.1 dB over the peer at tt,
+       ss_cold and ff_hot.
+     - ``peer`` (rows psr_peer_5m, peer_gain_corners), ``vin_share``,
+       ``psr_top`` on the whole extracted regulator
+   * - R43
+     - tt, after assembly. pb crosses the regulator and its tracks hold
+       55 fF to the substrate. The error amplifier's folding sources, A1's
+       source and A2's XMx turn pb's difference from VIN into gate error:
+       the A2 share read 0.23 and the gain over the peer 2.0 dB.
+     - blocking
+     - pb reaches those three through 100 kOhm local filters, with a 0.6 pF
+       MIM to VIN behind the ones of A1 and A2, and its tracks run over
+       metal3 plates on VIN. The A2 share is 0.044 to 0.051 (pending at
+       tt) and the gain over the peer 8.5 dB at tt.
+     - ``vin_share`` (row a2_share_5m), ``peer``
+   * - R44
+     - tt, first assembly. nb ran in the channel beside pb and pc and took
+       18 fF from VIN-referred lines; the A2 share read 0.41.
+     - blocking
+     - nb lies between two ground tracks, the bottom row takes it along the
+       bottom edge, and no VIN-referred wire crosses it: 1.65 fF to VIN.
+     - ``vin_share``, ``make wire-check``
+   * - R45
+     - tt, 10 MHz. The drawn error amplifier brings a null near 10 MHz, and
+       the transistors reach -80.7 dB where the model holds -67.8 dB.
+     - moderate
+     - Not mended. The model's one-lag supply admittances do not hold the
+       cancellation; a fit over 1 to 30 MHz alone did not help. Pending.
+     - ``model`` (row model_psr, pending)
+   * - R46
+     - Every corner. With the drawn error amplifier eo's VIN share at
+       10 MHz is 0.034 against 0.009 on its schematic, and the cancellation
+       figure reads 1.05 to 2.72 while the gain over the peer still rises
+       with C_FB.
+     - moderate
+     - The cause in the error amplifier's layout is not found; two more
+       layouts made it worse. C_FB is set by the gain over the peer, and
+       cancellation_bound stays pending.
+     - ``vin_share`` (rows cancellation, cancellation_bound)
 
 R17 to R23 came from a review of the first cut. R30 came from reading peer's worst mismatch sample. R24 to R27 came from a fresh
 reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,
@@ -371,3 +432,9 @@ R36 to R39 came from the first release's results, and R40 to R42 from the
 runs of this release. Their figures come from ``signoff run
 signoff/gilrest.toml`` at commit 31c04d9, with A_N, C_FB, A2 and the pass
 array extracted, except where a row names a copy or a scratch run.
+
+R31 and R35 came from the second-release plan's review, and R43 to R46 from
+the runs of the assembly. Their figures come from ``signoff run
+signoff/gilrest.toml`` at commit e8c8ede, with all nine blocks extracted and
+the assembled wiring in gilrest_core, and from ``signoff run
+signoff/gilrest_top.toml``, except where a row names a copy or a scratch run.

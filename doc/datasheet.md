@@ -4,17 +4,18 @@ Gilrest is a 1.5 V low-dropout regulator for the pixel-readout and column-ADC su
 
 These are engineering notes. Each figure names the run that made it and where it comes from:
 
-- **extracted**: the whole circuit with A_N, C_FB, A2 and the pass array simulated from their extracted layouts and the bias, error amplifier, A1, gate pull-up and divider from their schematics;
-- **model**: the Verilog-A model (model/gilrest.va) fitted at the same corner;
-- **schematic**: a bench that holds no drawn block.
+- **extracted**: the whole circuit with all nine blocks simulated from their extracted layouts, and the assembled wiring between them from the capacitances that tools/wire_loads.py writes into gilrest_core from the whole regulator's extraction;
+- **extracted regulator**: the whole regulator extracted as one layout (signoff/gilrest_top.toml);
+- **model**: the Verilog-A model (model/gilrest.va) fitted at the same corner.
 
 | run | command | date and revision |
 |---|---|---|
-| S | `signoff run signoff/gilrest.toml -j 8` (the sign-off that CI runs) | 2026-12-25, commit 31c04d9 |
-| D | `make datasheet` (benches of datasheet/datasheet.toml, not in CI) | 2026-12-25, the circuits of commit 31c04d9 |
-| Q | `signoff sim` of a scratch configuration holding this netlist: iq, startup and short at the three corners | 2026-12-25, the circuits of commit 31c04d9 |
+| S | `signoff run signoff/gilrest.toml -j 6` (the sign-off that CI runs) | 2026-12-25, commit e8c8ede |
+| T | `signoff run signoff/gilrest_top.toml -j 2` (the whole extracted regulator, in CI) | 2026-12-25, commit e8c8ede |
+| D | `make datasheet` (benches of datasheet/datasheet.toml, not in CI) | 2026-12-25, the circuits of commit e8c8ede |
+| Q | `signoff sim signoff/gilrest.toml iq` at ss_cold and ff_hot | 2026-12-25, the circuits of commit e8c8ede |
 | M | `make model-records` (doc/model_records.md) | 2026-12-25, commit dbcd46a, the first release's circuits (7cdde84); not rerun |
-| X | `make crossings` (doc/crossings.md) | 2026-12-25, commit 7cdde84, the first release's circuits; not rerun |
+| X | `make crossings` (doc/crossings.md) | 2026-12-25, commit e8c8ede |
 
 ## Pins
 
@@ -45,37 +46,38 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.75 V, -40 C, res and cap high) 
 
 | parameter | conditions | min | typ | max | unit | run, from |
 |---|---|---|---|---|---|---|
-| VOUT, no load | nominal devices | 1.4964 | 1.4996 | 1.5087 | V | D (ds_load), extracted |
-| VOUT, untrimmed, with mismatch | VIN 1.75 V, 10 mA, 20 samples a corner | 1.4866 | | 1.4978 | V | S (dc), extracted |
-| VOUT through the replay, mean | 2 to 10 mA readout load, 40 mVpp ripple | 1.4928 | 1.4928 | 1.4933 | V | S (regulate), extracted |
-| quiescent current | no load, IBIAS's 2 uA included | 112.8 | 120.4 | 127.9 | uA | Q and S (iq), extracted |
+| VOUT, no load | nominal devices | 1.4966 | 1.4996 | 1.5075 | V | D (ds_load), extracted |
+| VOUT, untrimmed, with mismatch | VIN 1.75 V, 10 mA, 20 samples a corner | 1.4878 | | 1.4984 | V | S (dc), extracted |
+| VOUT through the replay, mean | 2 to 10 mA readout load, 40 mVpp ripple | 1.4928 | 1.4928 | 1.4931 | V | S (regulate), extracted |
+| quiescent current | no load, IBIAS's 2 uA included | 112.6 | 120.4 | 128.1 | uA | Q and S (iq), extracted |
 | dropout | 10 mA, VOUT 1 % below its value at VIN 1.8 V | 32.3 | 32.5 | 35.8 | mV | D (ds_dropout), extracted |
-| load regulation | 0 to 10 mA | -16.0 | -7.2 | -3.5 | mV | D (ds_load), extracted |
-| line regulation | VIN 1.75 to 1.95 V, 10 mA | 1.15 | 1.57 | 2.38 | mV/V | D (ds_line), extracted |
+| load regulation | 0 to 10 mA | -15.1 | -7.2 | -3.7 | mV | D (ds_load), extracted |
+| line regulation | VIN 1.75 to 1.95 V, 10 mA | 1.15 | 1.57 | 2.33 | mV/V | D (ds_line), extracted |
 
 ### Supply rejection, 10 mA
 
 | parameter | conditions | min | typ | max | unit | run, from |
 |---|---|---|---|---|---|---|
-| PSR, worst from 1 to 10 MHz | VIN 1.8 and 1.95 V | -64.0 | -59.2 | -57.1 | dB | S (psr), extracted |
-| PSR at 10 MHz | | -69.8 | | -61.7 | dB | S (psr), extracted |
+| PSR, worst from 1 to 10 MHz | VIN 1.8 and 1.95 V | -61.7 | -59.7 | -58.2 | dB | S (psr), extracted |
+| PSR, worst from 1 to 10 MHz | VIN 1.8 V | -59.3 | -59.2 | -58.0 | dB | T (psr_top), extracted regulator |
+| PSR at 10 MHz | | -82.3 | -80.7 | -74.0 | dB | S (psr), extracted |
 | PSR at 10 MHz | first release's circuits | -68.7 | -67.3 | -66.0 | dB | M, model |
-| gain over the peer at 5 MHz | VIN 1.8 V | 5.93 | 9.56 | 9.56 | dB | S (peer), extracted |
-| gain over the peer at 5 MHz, mismatch | 20 samples a corner | 2.29 | | 14.23 | dB | S (peer), extracted |
-| C_FB cancellation at 5 MHz | VIN 1.8 and 1.95 V | 0.85 | | 1.54 | | S (vin_share), extracted |
-| A_N signed gain at 5 MHz, mismatch | tt, 20 samples | 2.85 | | 3.04 | | S (an_gain), extracted |
+| gain over the peer at 5 MHz | VIN 1.8 V | 6.13 | 8.52 | 8.52 | dB | S (peer), extracted |
+| gain over the peer at 5 MHz, mismatch | 20 samples a corner | 2.04 | | 9.04 | dB | S (peer), extracted |
+| C_FB cancellation at 5 MHz | VIN 1.8 and 1.95 V | 1.05 | 1.52 | 2.72 | | S (vin_share), extracted |
+| A_N signed gain at 5 MHz, mismatch | tt, 20 samples | 2.87 | | 3.03 | | S (an_gain), extracted |
 
-The peer is the same extracted circuit with C_FB's top plate on ground. The gain over the peer is 9.56 dB at tt, 8.67 dB at ss_cold and 5.93 dB at ff_hot, which misses the 6 dB that the project holds at every corner. Under mismatch the 20 samples at tt hold (7.9 to 14.2 dB), while ss_cold (2.3 to 13.1 dB) and ff_hot (5.3 to 7.5 dB) have samples under 6 dB. At ss_cold the quiet error amplifier's slower pole puts VIN through eo and a1o onto the gate, and the cancellation reads above one there (1.54 at 1.8 V), which the project's bound misses. A_N's units are degenerated by matched poly resistors, so its gain holds within 2.85 to 3.04 under mismatch (finding R30 of the design review).
+The peer is the same extracted circuit with C_FB's top plate on ground. The gain over the peer is 8.52 dB at tt, 6.22 dB at ss_cold and 6.13 dB at ff_hot, with C_FB sized after assembly for the worst corner. Under mismatch the 20 samples at tt hold (7.05 to 9.04 dB), while ss_cold (2.04 to 8.10 dB) and ff_hot (5.29 to 6.59 dB) have samples under 6 dB. The cancellation figure counts eo's and A2's quadrature share of the gate's VIN error as negative capacitance, so it reads above one at every corner while the gain over the peer still rises with C_FB. A_N's units are degenerated by matched poly resistors, so its gain holds within 2.87 to 3.03 under mismatch (finding R30 of the design review).
 
 ### Dynamics
 
 | parameter | conditions | min | typ | max | unit | run, from |
 |---|---|---|---|---|---|---|
-| main-loop phase margin | 0 mA | 90.0 | | 90.3 | deg | S (loop), extracted |
-| main-loop phase margin | 1 mA | 86.9 | | 89.0 | deg | S (loop), extracted |
-| main-loop phase margin | 10 mA | 48.3 | | 75.0 | deg | S (loop), extracted |
-| start-up to within 1 % | VIN, VREF, IBIAS ramp in 10 us, 150 Ohm | 37.7 | | 41.2 | us | S (startup), extracted |
-| undershoot | 0 to 10 mA in 100 ns | 4.2 | | 16.3 | mV | S (load_step), extracted |
+| main-loop phase margin | 0 mA | 90.0 | 90.1 | 90.3 | deg | S (loop), extracted |
+| main-loop phase margin | 1 mA | 82.5 | 87.3 | 88.7 | deg | S (loop), extracted |
+| main-loop phase margin | 10 mA | 51.5 | 62.9 | 72.6 | deg | S (loop), extracted |
+| start-up to within 1 % | VIN, VREF, IBIAS ramp in 10 us, 150 Ohm | 41.2 | 44.1 | 47.3 | us | S (startup), extracted |
+| undershoot | 0 to 10 mA in 100 ns | 4.2 | 7.5 | 15.4 | mV | S (load_step), extracted |
 | peak deviation through the replay | 20 us replay | | 7.8 | | mV | S (regulate), extracted |
 | short-circuit current | VOUT through 50 mOhm to ground, from 10 mA | 95.0 | 97.1 | 104.3 | mA | S (short), extracted |
 | recovery after the short | until VOUT stays within 1 % | 17.7 | | 19.8 | us | S (short), extracted |
@@ -85,10 +87,10 @@ The peer is the same extracted circuit with C_FB's top plate on ground. The gain
 
 | parameter | conditions | min | typ | max | unit | run, from |
 |---|---|---|---|---|---|---|
-| output noise | 10 Hz to 100 kHz, 10 mA | 20.0 | 23.7 | 28.3 | uV rms | S (noise), extracted |
-| noise density | 1 kHz, 10 mA | 165 | 192 | 231 | nV/rtHz | S (noise), extracted |
+| output noise | 10 Hz to 100 kHz, 10 mA | 20.7 | 23.8 | 27.8 | uV rms | S (noise), extracted |
+| noise density | 1 kHz, 10 mA | 171 | 193 | 225 | nV/rtHz | S (noise), extracted |
 
-Noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The bench's second `.noise` run keeps each device's integrated noise, and tools/noise_share.py sums the error amplifier's devices and the res_high_po segments from it. The error amplifier gives about 61 % of the band's noise power and the poly resistors 11 to 15 %, the rest mostly the bias diode and A1's input device. Before this release the error amplifier's flicker gave 98.5 % of 127 uV rms.
+Noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The bench's second `.noise` run keeps each device's integrated noise, and tools/noise_share.py sums the error amplifier's devices and the res_high_po segments from it. The error amplifier gives 59 to 62 % of the band's noise power and the poly resistors 14 to 15 %, the rest mostly the bias diode and A1's input device. Before this release the error amplifier's flicker gave 98.5 % of 127 uV rms.
 
 ## Curves
 
@@ -106,16 +108,23 @@ Start-up, load step and the 20 us replay:
 ![Load step](img/load_step.png)
 ![Replay](img/replay.png)
 
-The curves are drawn by `make plots` (tools/plots.py) from the folder that `signoff run signoff/gilrest.toml` leaves, here from the clean-clone run of .ci/run at commit 8e41b75, which holds the circuits of run S. The drawn blocks are pictured by `make pictures`:
+The curves are drawn by `make plots` (tools/plots.py) from the folder that run S left. The assembled regulator and its blocks are pictured by `make pictures`:
 
-| A_N | C_FB | A2 | pass array |
+![Gilrest](img/layout_gilrest.png)
+
+| bias | error amplifier | A1 | A2 | divider |
+|---|---|---|---|---|
+| ![bias](img/layout_bias.png) | ![OTA](img/layout_ota.png) | ![A1](img/layout_a1.png) | ![A2](img/layout_a2.png) | ![divider](img/layout_fbdiv.png) |
+
+| A_N | C_FB | pass array | pull-up |
 |---|---|---|---|
-| ![A_N](img/layout_an.png) | ![C_FB](img/layout_cfb.png) | ![A2](img/layout_a2.png) | ![pass](img/layout_pass.png) |
+| ![A_N](img/layout_an.png) | ![C_FB](img/layout_cfb.png) | ![pass](img/layout_pass.png) | ![pull-up](img/layout_pullup.png) |
 
 ## Limits of these figures
 
-- The figures come from three corners and, for mismatch, 20 fixed-seed samples at tt or at each corner where stated. Crossings of the ranges (ss hot, ff cold, res and cap opposite to the process) are in doc/crossings.md, where the pass device's gm/gds falls to 14.5 at ff, 85 C, 1.75 V.
-- With IBIAS held weak (0.6 to 1.5 uA), A2 cannot lift the gate to the no-load level, and VOUT climbs to 1.526 V at tt and 1.600 V at ff_hot within 200 us. With IBIAS absent the pass device stays off.
+- The figures come from three corners and, for mismatch, 20 fixed-seed samples at tt or at each corner where stated. Crossings of the ranges (ss hot, ff cold, res and cap opposite to the process) are in doc/crossings.md (run X), where the pass device's gm/gds falls to 14.5 at ff, 85 C, 1.75 V and the gain over the peer to 5.56 dB at ff cold.
+- With IBIAS held weak (0.6 to 1.5 uA), A2 cannot lift the gate to the no-load level, and VOUT climbs to 1.520 V at tt and 1.592 V at ff_hot within 200 us (run S). With IBIAS absent the pass device stays off.
 - After an upward load step A_N clips for several microseconds, and while it recovers the ripple's crests bring it back with spikes of 0.2 to 0.9 mV on VOUT. The negative capacitance is absent while A_N clips (design notes).
-- Below about 600 kHz at tt, and near 250 kHz at ss_cold, the peer rejects the ripple better than Gilrest (about -80 against -75 dB).
+- Below about 1.5 MHz at ss_cold the peer rejects the ripple up to about 1.5 dB better than Gilrest (near 700 kHz in the curves above); at tt and ff_hot the two agree within about 1 dB below 1 MHz.
+- At tt the PSR has a null near 8.5 MHz (about -93 dB), which the model does not hold (pending row model_psr).
 - Above about 20 MHz the peer rejects slightly better than Gilrest, by up to 4 dB at 100 MHz, where A_N lags most.

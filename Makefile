@@ -69,10 +69,27 @@ sim:
 
 # SIGN-OFF
 # Every configuration runs whole. SIGNOFF OPEN passes while its misses are on the pending list.
+# The models configuration takes most of the time, so the block configurations run beside it,
+# one job each, and their reports are printed after it.
+MODELS_CONFIG := signoff/gilrest.toml
+BLOCK_CONFIGS := $(filter-out $(MODELS_CONFIG),$(CONFIGS))
+
 signoff: tables layouts
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@test -f "$(MODELS_CONFIG)" || { echo "no $(MODELS_CONFIG)"; exit 1; }
+	@mkdir -p build/reports
+	@status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config -j 1 > build/reports/$$name.log 2>&1; echo $$? > build/reports/$$name.status) & \
+	  pids="$$pids $$!"; \
+	done; \
+	signoff run $(MODELS_CONFIG) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; cat build/reports/$$name.log; \
+	  test "$$(cat build/reports/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # CROSSINGS

@@ -16,44 +16,8 @@ set sh_l 150
 set rf_segments 10  ;# XRf, series segments summing to rf_l
 set rf_l 85
 
+source layout/draw.tcl
 cellname rename (UNNAMED) a2
-
-# HELPERS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# The generator places a cell by its corner, so the instance is put back with its origin at (x, y).
-proc device {kind name x y args} {
-    set p [sky130::${kind}_defaults]
-    foreach {key value} $args {dict set p $key $value}
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$kind $name {*}$p
-    select cell $name
-    set cell [instance list celldef $name]
-    delete
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-    select clear
-}
 
 proc mos {type name x y w l nf top} {
     if {$top} {
@@ -61,26 +25,6 @@ proc mos {type name x y w l nf top} {
     } else {
         device sky130_fd_pr__${type}_01v8 $name $x $y w $w l $l nf $nf guard 0 topc 0 botc 1
     }
-}
-
-# Diffusion half width, source or drain strip k, gate k
-proc half {l nf} {
-    return [expr {$nf * $l / 2.0 + ($nf + 1) * 0.145}]
-}
-proc strip {x l nf k} {
-    return [expr {$x - [half $l $nf] + 0.145 + $k * ($l + 0.29)}]
-}
-proc gate {x l nf k} {
-    return [expr {[strip $x $l $nf $k] + 0.145 + $l / 2.0}]
-}
-
-# Tap strip of the given diffusion, with li and metal1 along it
-proc tap {diff contact x0 x1 y0} {
-    rect $diff $x0 $y0 $x1 [expr {$y0 + 0.5}]
-    rect $contact [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    rect locali [expr {$x0 + 0.12}] [expr {$y0 + 0.085}] [expr {$x1 - 0.12}] [expr {$y0 + 0.415}]
-    rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    rect metal1 [expr {$x0 + 0.12}] [expr {$y0 + 0.075}] [expr {$x1 - 0.12}] [expr {$y0 + 0.425}]
 }
 
 # ROW PLACEMENT

@@ -1,8 +1,12 @@
 # DRAWING HELPERS
 # Sourced by the layout scripts. Coordinates are in um.
 
+proc um {value} {
+    return [format %.3fum $value]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -25,8 +29,9 @@ proc port_label {name index layer x1 y1 x2 y2} {
 }
 
 # MOS AND RESISTOR PLACEMENT
-# As in a2.tcl, the generated cell is put back with its origin at (x, y), which is the middle
-# of the diffusion in x. Widths are per finger.
+# The generated cell is put back with its own origin at (x, y): the middle of the diffusion in x
+# for a MOS, and the unit's own origin for an arrayed MIM, whose abutment box covers one unit.
+# Widths are per finger.
 proc device {kind name x y args} {
     set p [sky130::${kind}_defaults]
     foreach {key value} $args {dict set p $key $value}

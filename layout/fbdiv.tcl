@@ -2,20 +2,6 @@ cellname rename (UNNAMED) fbdiv
 units microns
 source layout/draw.tcl
 
-# The instance is put back with its own origin at (x, y), since an arrayed MIM's abutment box
-# covers one unit only.
-proc place_at {device name x y params} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    set cell [instance list celldef $name]
-    delete
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-    identify $name
-    select clear
-}
-
 # FLOORPLAN
 set res_x 6.5         ;# centre of the resistor row
 set res_y 21.5
@@ -32,7 +18,7 @@ set mim_y 30.07
 set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set p l 30
 dict set p nx 7
-place_at sky130_fd_pr__res_high_po_0p35 xr $res_x $res_y $p
+device sky130_fd_pr__res_high_po_0p35 xr $res_x $res_y {*}$p
 
 proc stripe {k} {
     global res_x pitch
@@ -101,7 +87,7 @@ dict set p l 28.47
 dict set p nx 3
 dict set p ny 2
 dict set p bconnect 0
-place_at sky130_fd_pr__cap_mim_m3_1 xcff $mim_x $mim_y $p
+device sky130_fd_pr__cap_mim_m3_1 xcff $mim_x $mim_y {*}$p
 
 rect metal3 $mim_left [expr {$mim_y - 29.47}] [expr {$mim_x + 46.695}] [expr {$mim_y + 29.47}]
 rect metal4 [expr {$mim_x - 32.52}] [expr {$mim_y - 0.3}] [expr {$mim_x + 31.06}] [expr {$mim_y + 0.3}]

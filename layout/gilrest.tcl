@@ -2,6 +2,8 @@
 # runs north-south and metal5 east-west, so that wires of different nets cross only between
 # those two layers. The gate net is one metal5 bus from C_FB's plate to the pass array.
 
+source layout/draw.tcl
+
 # LEAVES
 gds readonly true
 foreach leaf {bias ota a1 fbdiv cfb an pullup a2 pass} {
@@ -10,15 +12,6 @@ foreach leaf {bias ota a1 fbdiv cfb an pullup a2 pass} {
 load gilrest -silent
 snap internal
 drc off
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -111,6 +104,14 @@ proc stack {point from to} {
     }
 }
 
+# A stack from a port's metal up to metal4, a metal4 riser to a metal5 track at y, and a via4
+proc riser {point from y} {
+    lassign $point x y0
+    stack $point $from 4
+    north $x $y0 $y
+    v4 $x $y
+}
+
 # WIRES
 # Metal4 signal wires are 0.4 wide, metal5 ones 1.6.
 proc north {x y0 y1 {width 0.4}} {
@@ -161,32 +162,20 @@ v4 $x_gnd $track_shield
 v4 $x_gnd $track_gnd
 
 foreach leaf {bias ota fbdiv a1} {
-    set point [pt $leaf gnd]
-    stack $point 3 4
-    north [lindex $point 0] [lindex $point 1] $track_gnd
-    v4 [lindex $point 0] $track_gnd
+    riser [pt $leaf gnd] 3 $track_gnd
 }
 
 # Bottom row to the ground rail
-set point [pt an gnd]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $rail_gnd
-v4 [lindex $point 0] $rail_gnd
+riser [pt an gnd] 2 $rail_gnd
 
 set cfb_gnd [pt cfb gnd]
 stack $cfb_gnd 1 4
 north [lindex $cfb_gnd 0] $rail_gnd 82.3
 v4 [lindex $cfb_gnd 0] $rail_gnd
 
-set point [pt pullup gnd]
-stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $rail_gnd
-v4 [lindex $point 0] $rail_gnd
+riser [pt pullup gnd] 3 $rail_gnd
 
-set point [pt a2 gnd]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $rail_gnd
-v4 [lindex $point 0] $rail_gnd
+riser [pt a2 gnd] 2 $rail_gnd
 
 # VIN
 # The pass array's source spine carries the load current. The other blocks take VIN from a
@@ -216,20 +205,11 @@ foreach leaf {bias ota a1} {
     v4 [lindex $point 0] $rail_vin
 }
 
-set point [pt an vin]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $track_vin
-v4 [lindex $point 0] $track_vin
+riser [pt an vin] 2 $track_vin
 
-set point [pt pullup vin]
-stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $track_vin
-v4 [lindex $point 0] $track_vin
+riser [pt pullup vin] 3 $track_vin
 
-set point [pt a2 vin]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $track_vin
-v4 [lindex $point 0] $track_vin
+riser [pt a2 vin] 2 $track_vin
 
 # VOUT
 # The divider senses VOUT at the top of the drain spine.
@@ -308,10 +288,7 @@ north $x [lindex $pb_an 1] $track_pb_low
 v4 $x $track_pb_low
 east $track_pb_low $x $x_pb
 
-set point [pt pullup pb]
-stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $track_pb_low
-v4 [lindex $point 0] $track_pb_low
+riser [pt pullup pb] 3 $track_pb_low
 
 # LOCAL PB FILTERS
 # The error amplifier's folding sources, A1's source and A2's XMx turn any difference between
@@ -326,11 +303,6 @@ dict set res guard 0
 set mim [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set mim w 17
 dict set mim l 17
-
-proc place_at {device name x y params} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::$device $name {*}$params
-}
 
 # Strip k's centre, and the met1 bars that chain the four strips with both free ends at the
 # top (ends 0) or at the bottom (ends 1).
@@ -352,7 +324,7 @@ proc chain {x y ends} {
 # Error amplifier: ends at the top, strip 0 on pb and strip 3 on pb_ota.
 set rx 93.0
 set ry 243.0
-place_at sky130_fd_pr__res_high_po_0p35 xrpbo $rx $ry $res
+place sky130_fd_pr__res_high_po_0p35 xrpbo $rx $ry $res
 chain $rx $ry 0
 lassign [pt ota pb] px py
 set x0 [strip_x $rx 0]
@@ -374,7 +346,7 @@ wire3 $pb_x $y $pb_x [lindex $pb_bias 1]
 lassign [pt a1 pb] px py
 set rx [expr {$px + 1.5}]
 set ry 251.0
-place_at sky130_fd_pr__res_high_po_0p35 xrpb1 $rx $ry $res
+place sky130_fd_pr__res_high_po_0p35 xrpb1 $rx $ry $res
 chain $rx $ry 1
 set land [expr {$ry - 0.8}]
 set x0 [strip_x $rx 0]
@@ -390,7 +362,7 @@ rect metal4 $px [expr {$py - 0.2}] [expr {$x3 + 0.2}] [expr {$py + 0.2}]
 v3 $px $py
 set mx [expr {$rx + 5.0}]
 set my [expr {$ry + 1.0}]
-place_at sky130_fd_pr__cap_mim_m3_1 xcpb1 $mx $my $mim
+place sky130_fd_pr__cap_mim_m3_1 xcpb1 $mx $my $mim
 rect metal4 [expr {$x3 - 0.2}] [expr {$my + 1.0}] [expr {$mx + 1.0}] [expr {$my + 2.0}]
 rect metal4 [expr {$x3 - 0.2}] [expr {$land - 0.25}] [expr {$x3 + 0.2}] [expr {$my + 2.0}]
 set a1_vin_x [expr {[lindex [at a1 29.5 0] 0]}]
@@ -403,7 +375,7 @@ set jog_y [expr {$sy + 2.6}]
 rect metal2 [expr {$sx - 0.16}] $sy [expr {$sx + 0.16}] [expr {$jog_y + 0.19}]
 set rx 191.0
 set ry 130.0
-place_at sky130_fd_pr__res_high_po_0p35 xrpb2 $rx $ry $res
+place sky130_fd_pr__res_high_po_0p35 xrpb2 $rx $ry $res
 chain $rx $ry 1
 set x0 [strip_x $rx 0]
 set x3 [strip_x $rx 3]
@@ -419,7 +391,7 @@ rect metal1 [expr {$x0 - 0.16}] [expr {$land - 0.16}] [expr {$x0 + 0.16}] [expr 
 stack [list $x0 $land] 1 4
 north $x0 $land $track_pb_low
 v4 $x0 $track_pb_low
-place_at sky130_fd_pr__cap_mim_m3_1 xcpb2 $mx $my $mim
+place sky130_fd_pr__cap_mim_m3_1 xcpb2 $mx $my $mim
 north [expr {$mx + 18.6}] [expr {$my + 1.0}] $track_pb_low
 v3 [expr {$mx + 18.6}] $track_pb_low
 
@@ -513,15 +485,9 @@ rect metal1 [expr {$gate_x - 0.6}] [expr {$gate_y - 0.6}] [expr {$strip_x + 0.3}
 stack [list $gate_x $gate_y] 1 5
 
 stack [pt a2 out] 2 5
-set point [pt a2 rf]
-stack $point 2 4
-north [lindex $point 0] [lindex $point 1] $gate_y
-v4 [lindex $point 0] $gate_y
+riser [pt a2 rf] 2 $gate_y
 
-set point [pt pullup gate]
-stack $point 3 4
-north [lindex $point 0] [lindex $point 1] $gate_y
-v4 [lindex $point 0] $gate_y
+riser [pt pullup gate] 3 $gate_y
 
 # AN_OUT
 # A_N's output and feedback ends join C_FB's lower end on metal5, with a grounded metal5

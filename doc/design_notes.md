@@ -160,6 +160,12 @@ With two whole A2s instead, ff_hot reached 0.921 and 0.960 and 8.2 dB, but tt re
 
 **The extracted error amplifier puts more VIN on eo.** With the fold buses next to the VIN bus the gain over the peer at tt fell to 8.5 dB. With VIN moved next to the PMOS row it read 10.5 dB, but eo's VIN share at 10 MHz stays 0.034 against 0.009 on the schematic, and the cancellation figure reads 1.46 at tt. Removing every wiring capacitance on foldn and foldp restores 0.008. Two more layouts made it worse and were reverted; the cause is not found.
 
+**The error amplifier's output pole fell with its wiring.** With the mirror far from XRgain and the PMOS cascodes, the extracted error amplifier's output pole fell from about 68 MHz to 19 MHz at tt. The mirror now sits beside them and the pole reads 20 MHz against 53.5 MHz on the schematic, still more than six times the 10 mA crossing at every corner (a2_gate at the three corners, the error amplifier and A1 extracted).
+
+**A1 hands a current to A2.** At 5 uA in its input device A1's voltage gain is -9.2 dB, so its own row is the current it sets in a copy of A2's input device (6 to 13 uA), not the 6 to 12 dB gain of the architecture's budget, which no longer describes it.
+
+**Two bias floorplans dropped.** Moving xcap_p2 nearer the pb chain shortened pb but lengthened pc, with no net gain (-58.86 dB at 1 MHz, 8.55 dB over the peer at tt). Moving both end capacitors beside the chains' free ends raised pc's ground coupling to 1.6 fF and broke a latch-up rule, so it was reverted. The well tap of the resistors first sat 0.5 um from a poly resistor and now sits under the drop chain.
+
 **nb picked up VIN in the channel.** The first assembly ran nb, pb and pc side by side in the channel between the rows. The extraction gave nb 18 fF to VIN-referred lines (4.6 fF to VIN, 9.9 fF to pb, 3.4 fF to pc), and with those loads vin_share at tt read an A2 share of 0.41 and a cancellation of 3.1 (scratch copies with one group of loads each). nb now lies between two ground tracks, no VIN-referred wire crosses it, and the bottom row takes it along the bottom edge: 1.65 fF to VIN.
 
 **pb's capacitance to the substrate reached the gate.** pb runs over the whole regulator, and even over metal3 plates on VIN its tracks held 55 fF to ground. With that load alone the A2 share at tt read 0.23 and the gain over the peer 2.0 dB. Giving one block at a time a clean copy of the bias showed where it enters: the error amplifier's folding sources (0.18), A1's source (0.11) and A2's XMx (0.10), while A_N and the pull-up do not care (0.03, the level with no pb load at all). The three take pb through 100 kOhm each at the top level, and A1 and A2 get a 0.6 pF MIM to VIN behind it; the folding sources' own gate capacitance does that for the error amplifier. The A2 share at tt is 0.055 and the gain over the peer 7.6 dB. The bias's drawing had met the same coupling inside the bias (each fF of pb to ground let about 7e-4 of the ripple past the filter), and its lines run over a well and a VIN plate there.

@@ -202,3 +202,5 @@ The model (model/gilrest.va) writes each block as the admittances that its bench
 **Supply admittances fit worst.** The fitted VIN admittances of the error amplifier and A_N keep 70 to 90 % rms relative error over 10 kHz to 100 MHz, because their shape has more than one pole and zero. The model's PSR at 10 MHz still lands within 0.3 dB of the transistors' at tt, so we left these fits as they are.
 
 **The divider fault moves the model.** With the top resistor at 36 um (tests/faults/divider_top_resistor.patch), regulate's mean VOUT was 1.550 V at tt, and the model, fitted from the same netlist, gave 1.549 V against 1.492 V without the fault. Its PSR at 10 MHz moved from -69.42 to -67.12 dB, still 0.13 dB from the transistors' (`signoff sim signoff/gilrest.toml regulate model --corner tt` on a patched copy).
+
+**The model misses a null near 10 MHz.** With the drawn error amplifier the transistors' PSR has a null near 8.5 MHz at tt, and at 10 MHz reads -80.7 dB where the model holds -67.8 dB (row model_psr, pending). The null moves with small changes: -78.0 dB on a copy without the wire loads and -90.5 dB without the loads and the local pb filters. The model's block benches now hold the error amplifier, A1 and A2 behind the same pb filters as the core, which moved the error from 13.09 to 12.90 dB. Fitting the supply admittances over 1 to 30 MHz alone (13.26 dB) and adding the core's VIN loads on the nets that the blocks drive (12.96 dB) did not help, and neither is kept. At 1 MHz the model agrees within 0.4 dB.

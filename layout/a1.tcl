@@ -156,30 +156,21 @@ for {set x [expr {$row_left}]} {$x < $p_right} {set x [expr {$x + 4.0}]} {
 }
 
 # PORTS
-set ports {}
-proc pin {name x0 y0 x1 y1} {
-    global ports
-    rect metal3 $x0 $y0 $x1 $y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    lappend ports $name
-    port make [llength $ports]
-}
 proc side_pin {name side level} {
     global width
     if {$side eq "left"} {
         via2 1.0 $level
-        pin $name 0 [expr {$level - 1.0}] 2.0 [expr {$level + 1.0}]
+        edge_pin $name 0 [expr {$level - 1.0}] 2.0 [expr {$level + 1.0}]
     } else {
         via2 [expr {$width - 1.0}] $level
-        pin $name [expr {$width - 2.0}] [expr {$level - 1.0}] $width [expr {$level + 1.0}]
+        edge_pin $name [expr {$width - 2.0}] [expr {$level - 1.0}] $width [expr {$level + 1.0}]
     }
 }
-pin vin 0 $vin_strap $width $height
-pin gnd 0 0 $width 2.0
+edge_pin vin 0 $vin_strap $width $height
+edge_pin gnd 0 0 $width 2.0
 side_pin in left $in_bus
 side_pin out right $out_bus
-pin nb [expr {$width - 2.0}] 4.0 $width 6.0 ;# nb is not used inside A1
+edge_pin nb [expr {$width - 2.0}] 4.0 $width 6.0 ;# nb is not used inside A1
 side_pin pb left $pb_bus
 side_pin pc right $pc_bus
 

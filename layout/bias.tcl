@@ -267,25 +267,16 @@ via1 $vin_x [expr {$plate_bottom + 1.0}]
 # PORTS
 # Every port is metal3 on the block's edge: vin and gnd as straps along the north and south
 # edges, ibias and nb on the west edge, pb and pc on the east edge.
-set ports {}
-proc pin {name x0 y0 x1 y1} {
-    global ports
-    rect metal3 $x0 $y0 $x1 $y1
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c metal3
-    lappend ports $name
-    port make [llength $ports]
-}
-pin vin [expr {$mid_x0 - 1.0}] [expr {$top_edge - 2.0}] $east_edge $top_edge
-pin gnd [expr {$mid_x0 - 1.0}] 0 57.0 [expr {$ntap_a + 0.6}]
+edge_pin vin [expr {$mid_x0 - 1.0}] [expr {$top_edge - 2.0}] $east_edge $top_edge
+edge_pin gnd [expr {$mid_x0 - 1.0}] 0 57.0 [expr {$ntap_a + 0.6}]
 via2 $ibias_head $ibias_level
-pin ibias 0 [expr {$ibias_level - 1.0}] 2.0 [expr {$ibias_level + 1.0}]
+edge_pin ibias 0 [expr {$ibias_level - 1.0}] 2.0 [expr {$ibias_level + 1.0}]
 rect metal3 1.0 [expr {$nb_level - 0.2}] $nb_head [expr {$nb_level + 0.2}]
-pin nb 0 [expr {$nb_level - 1.0}] 2.0 [expr {$nb_level + 1.0}]
+edge_pin nb 0 [expr {$nb_level - 1.0}] 2.0 [expr {$nb_level + 1.0}]
 rect metal3 $pb_head [expr {$pb_level - 0.2}] [expr {$east_edge - 1.0}] [expr {$pb_level + 0.2}]
-pin pb [expr {$east_edge - 2.0}] [expr {$pb_level - 1.0}] $east_edge [expr {$pb_level + 1.0}]
+edge_pin pb [expr {$east_edge - 2.0}] [expr {$pb_level - 1.0}] $east_edge [expr {$pb_level + 1.0}]
 rect metal3 $pc_head [expr {$pc_level - 0.2}] [expr {$east_edge - 1.0}] [expr {$pc_level + 0.2}]
-pin pc [expr {$east_edge - 2.0}] [expr {$pc_level - 1.0}] $east_edge [expr {$pc_level + 1.0}]
+edge_pin pc [expr {$east_edge - 2.0}] [expr {$pc_level - 1.0}] $east_edge [expr {$pc_level + 1.0}]
 
 gds write build/layout/bias.gds
 quit -noprompt

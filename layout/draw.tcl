@@ -22,6 +22,17 @@ proc place {device name x y params} {
     return [instance list abutment]
 }
 
+# A metal3 port on a block's edge, numbered in the order drawn
+set ports {}
+proc edge_pin {name x0 y0 x1 y1} {
+    global ports
+    rect metal3 $x0 $y0 $x1 $y1
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c metal3
+    lappend ports $name
+    port make [llength $ports]
+}
+
 proc port_label {name index layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer

@@ -112,6 +112,13 @@ proc riser {point from y} {
     v4 $x $y
 }
 
+# A metal3 jog from a port to x, then a riser from there to a metal5 track at y
+proc jog {point x y} {
+    lassign $point x0 y0
+    wire3 $x0 $y0 $x $y0
+    riser [list $x $y0] 3 $y
+}
+
 # WIRES
 # Metal4 signal wires are 0.4 wide, metal5 ones 1.6.
 proc north {x y0 y1 {width 0.4}} {
@@ -236,17 +243,11 @@ east $track_nb [lindex $nb_bias 0] [lindex [at a1 36.5 0] 0]
 
 set nb_ota [pt ota nb]
 set x [expr {[lindex $nb_ota 0] + 1.5}]
-wire3 [lindex $nb_ota 0] [lindex $nb_ota 1] $x [lindex $nb_ota 1]
-stack [list $x [lindex $nb_ota 1]] 3 4
-north $x [lindex $nb_ota 1] $track_nb
-v4 $x $track_nb
+jog $nb_ota $x $track_nb
 
 set nb_a1 [pt a1 nb]
 set x [expr {[lindex $nb_a1 0] + 4.0}]
-wire3 [lindex $nb_a1 0] [lindex $nb_a1 1] $x [lindex $nb_a1 1]
-stack [list $x [lindex $nb_a1 1]] 3 4
-north $x [lindex $nb_a1 1] $track_nb
-v4 $x $track_nb
+jog $nb_a1 $x $track_nb
 
 set x_nb 0.8
 wire3 $x_nb [lindex $nb_bias 1] [lindex $nb_bias 0] [lindex $nb_bias 1]
@@ -267,10 +268,7 @@ foreach leaf {an a2} {
 # A_N and the pull-up take it straight from the tracks.
 set pb_bias [pt bias pb]
 set x [expr {[lindex $pb_bias 0] + 3}]
-wire3 [lindex $pb_bias 0] [lindex $pb_bias 1] $x [lindex $pb_bias 1]
-stack [list $x [lindex $pb_bias 1]] 3 4
-north $x [lindex $pb_bias 1] $track_pb
-v4 $x $track_pb
+jog $pb_bias $x $track_pb
 set x_pb [expr {$sense_x + 12.0}]
 east $track_pb $x $x_pb
 set pb_x $x
@@ -408,25 +406,16 @@ foreach leaf {pullup a2} {
 # pc: only the error amplifier and A1 take it, from the track above the top row.
 set pc_bias [pt bias pc]
 set x [expr {[lindex $pc_bias 0] + 5.5}]
-wire3 [lindex $pc_bias 0] [lindex $pc_bias 1] $x [lindex $pc_bias 1]
-stack [list $x [lindex $pc_bias 1]] 3 4
-north $x [lindex $pc_bias 1] $track_pc
-v4 $x $track_pc
+jog $pc_bias $x $track_pc
 set pc_start $x
 
 set pc_ota [pt ota pc]
 set x [expr {[lindex $pc_ota 0] + 3.5}]
-wire3 [lindex $pc_ota 0] [lindex $pc_ota 1] $x [lindex $pc_ota 1]
-stack [list $x [lindex $pc_ota 1]] 3 4
-north $x [lindex $pc_ota 1] $track_pc
-v4 $x $track_pc
+jog $pc_ota $x $track_pc
 
 set pc_a1 [pt a1 pc]
 set x [expr {[lindex $pc_a1 0] + 2.5}]
-wire3 [lindex $pc_a1 0] [lindex $pc_a1 1] $x [lindex $pc_a1 1]
-stack [list $x [lindex $pc_a1 1]] 3 4
-north $x [lindex $pc_a1 1] $track_pc
-v4 $x $track_pc
+jog $pc_a1 $x $track_pc
 east $track_pc $pc_start $x
 
 # SIGNAL PATH
@@ -443,10 +432,7 @@ set x [expr {[lindex [at ota 119 0] 0] + 3.5}]
 stack $fb_ota 3 4
 north [lindex $fb_ota 0] [lindex $fb_ota 1] $track_fb
 v4 [lindex $fb_ota 0] $track_fb
-wire3 [lindex $fb_div 0] [lindex $fb_div 1] $x [lindex $fb_div 1]
-stack [list $x [lindex $fb_div 1]] 3 4
-north $x [lindex $fb_div 1] $track_fb
-v4 $x $track_fb
+jog $fb_div $x $track_fb
 east $track_fb [lindex $fb_ota 0] $x
 
 # eo: the error amplifier's output faces A1's input.
@@ -455,10 +441,7 @@ wire3 {*}[pt ota out] {*}[pt a1 in] 0.6
 # a1o: A1's east side to A2's input stub.
 set a1o [pt a1 out]
 set x [expr {[lindex $a1o 0] + 6.5}]
-wire3 [lindex $a1o 0] [lindex $a1o 1] $x [lindex $a1o 1]
-stack [list $x [lindex $a1o 1]] 3 4
-north $x [lindex $a1o 1] $track_a1o
-v4 $x $track_a1o
+jog $a1o $x $track_a1o
 set a2_in [pt a2 in]
 stack $a2_in 2 4
 north [lindex $a2_in 0] [lindex $a2_in 1] $track_a1o

@@ -436,28 +436,19 @@ for {set x [expr {$spine_left + 1.0}]} {$x < $nspine_right} {set x [expr {$x + 4
 }
 
 # PORTS
-set ports {}
-proc pin {name x0 y0 x1 y1} {
-    global ports
-    rect metal3 $x0 $y0 $x1 $y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    lappend ports $name
-    port make [llength $ports]
-}
 proc right_pin {name level} {
     global width
     via2 [expr {$width - 1.0}] $level
-    pin $name [expr {$width - 2.0}] [expr {$level - 1.0}] $width [expr {$level + 1.0}]
+    edge_pin $name [expr {$width - 2.0}] [expr {$level - 1.0}] $width [expr {$level + 1.0}]
 }
-pin vin 0 $vin_strap $width $height
-pin gnd $gnd_start 0 $width 2.0
-pin inp [expr {$inp_x - 1.0}] 0 [expr {$inp_x + 1.0}] 2.0
-pin inn [expr {$inn_x - 1.0}] 0 [expr {$inn_x + 1.0}] 2.0
+edge_pin vin 0 $vin_strap $width $height
+edge_pin gnd $gnd_start 0 $width 2.0
+edge_pin inp [expr {$inp_x - 1.0}] 0 [expr {$inp_x + 1.0}] 2.0
+edge_pin inn [expr {$inn_x - 1.0}] 0 [expr {$inn_x + 1.0}] 2.0
 right_pin out $out_low
 right_pin nb $nb_bus
 via2 1.0 $pb_bus
-pin pb 0 [expr {$pb_bus - 1.0}] 2.0 [expr {$pb_bus + 1.0}]
+edge_pin pb 0 [expr {$pb_bus - 1.0}] 2.0 [expr {$pb_bus + 1.0}]
 right_pin pc $pc_bus
 
 gds write build/layout/ota.gds

@@ -83,24 +83,14 @@ via12 15.2 $vin_via
 # ports, the east edge by vin.
 set top_edge [expr {$res_y + $weak_l / 2.0 + 2.28 + 1.94}]
 set east_edge 18.5
-set ports {}
-proc pin {name x0 y0 x1 y1} {
-    global ports
-    rect metal3 $x0 $y0 $x1 $y1
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c metal3
-    lappend ports $name
-    port make [llength $ports]
-}
-
 rect metal3 14.95 [expr {$vin_via - 0.2}] [expr {$east_edge - 1.0}] [expr {$vin_via + 0.2}]
-pin vin [expr {$east_edge - 2.0}] [expr {$vin_via - 1.0}] $east_edge [expr {$vin_via + 1.0}]
+edge_pin vin [expr {$east_edge - 2.0}] [expr {$vin_via - 1.0}] $east_edge [expr {$vin_via + 1.0}]
 
 rect metal3 [expr {$pull_drain - 0.2}] $gate_via [expr {$pull_drain + 0.2}] [expr {$top_edge - 1.0}]
-pin gate [expr {$pull_drain - 1.0}] [expr {$top_edge - 2.0}] [expr {$pull_drain + 1.0}] $top_edge
+edge_pin gate [expr {$pull_drain - 1.0}] [expr {$top_edge - 2.0}] [expr {$pull_drain + 1.0}] $top_edge
 
 via2 $gnd_head $head_via
-pin gnd 0 [expr {$head_via - 1.4}] 2.0 [expr {$head_via + 0.6}]
+edge_pin gnd 0 [expr {$head_via - 1.4}] 2.0 [expr {$head_via + 0.6}]
 
 set pb_port_x [expr {max($pb_x, $pull_drain + 3.5)}]
 
@@ -111,7 +101,7 @@ rect nwell 10.0 [expr {$good_top + 0.5}] [expr {$pb_port_x + 1.5}] $top_edge
 rect metal2 [expr {$pb_x - 0.16}] $pb_pad [expr {$pb_x + 0.16}] [expr {$top_edge - 1.0}]
 rect metal2 [expr {$pb_x - 0.16}] [expr {$top_edge - 1.16}] [expr {$pb_port_x + 0.16}] [expr {$top_edge - 0.84}]
 via2 $pb_port_x [expr {$top_edge - 1.0}]
-pin pb [expr {$pb_port_x - 1.0}] [expr {$top_edge - 2.0}] [expr {$pb_port_x + 1.0}] $top_edge
+edge_pin pb [expr {$pb_port_x - 1.0}] [expr {$top_edge - 2.0}] [expr {$pb_port_x + 1.0}] $top_edge
 
 gds write build/layout/pullup.gds
 quit -noprompt

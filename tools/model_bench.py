@@ -121,8 +121,8 @@ echo "transistor_psr_10m_db = $&psr"
 
 
 def core_lines():
-    # gilrest_core's own device lines and the pb net that each block instance takes
-    devices, block_pb = [], {}
+    # gilrest_core's own device lines, and the instance line of each block
+    devices, instances = [], {}
     inside = False
     for line in (ROOT / "spice" / "gilrest_core.spice").read_text().splitlines():
         words = line.split("$")[0].split()
@@ -137,19 +137,27 @@ def core_lines():
             if cell.startswith("sky130_fd_pr__"):
                 devices.append(words)
             elif cell in BLOCKS or cell == "bias":
-                block_pb[cell] = words
-    return devices, block_pb
+                instances[cell] = words
+    return devices, instances
+
+
+def subckt_ports(cell):
+    for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SimulationError(f"spice/{cell}.spice has no .subckt {cell}")
 
 
 def pb_filter(block):
     # The devices between pb and a block's own pb net in gilrest_core, renamed for the block's
     # private bias. Returns the lines and the net the block takes.
     devices, instances = core_lines()
-    ports = {"ota": 7, "a1": 6, "a2": 6, "an": 4, "pullup": 4}
     words = instances.get(block)
-    if words is None or block not in ports:
+    ports = subckt_ports(block) if words else []
+    if "pb" not in ports:
         return [], f"pb_{block}"
-    net = words[ports[block]]
+    net = words[1 + ports.index("pb")]
     if net == "pb":
         return [], f"pb_{block}"
     reach, lines, changed = {net}, [], True

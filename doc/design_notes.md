@@ -189,6 +189,10 @@ The gain over the peer rises with C_FB at tt even where the cancellation figure 
 
 **The top was built from a stale leaf.** make rebuilt the top only when a leaf in DRAWN changed, and the error amplifier was not yet in DRAWN, so the top carried an older copy with other resistor segments and LVS read 82.9 against 91.3 um. Every leaf is in DRAWN now, and the top depends on all of them.
 
+**The wire-load script read a comment as a cell.** Once the core held the pb filters' resistors and MIMs, whose lines end in `$` comments, the script took the comment's last word as the instance's cell and looked for spice/MHz.spice. It now drops `$` comments and parameters before it reads an instance, and skips the kit's own devices.
+
+**The datasheet and crossings configurations still listed four drawn blocks.** Each configuration names its drawn blocks itself, and both still named only A_N, C_FB, A2 and the pass array, so their runs would have taken the rest from schematics. The first datasheet run was stopped for that; both configurations now list all nine, and the figures in the docs come from the runs after the change.
+
 **The wire-load script first counted nothing.** It named the leaves' ports by the core's nets (an_in) where the top's extraction names them by the top's (gate), so every leaf capacitance was lumped into ground and gate to ground read 145 fF. The ports are mapped through the core to the top's names, which gives 24 fF, and a test now holds a known answer.
 
 ## Model

@@ -7,7 +7,7 @@ rvin vsup vin 50m
 iibias vin ibias dc {ibias}
 ribias vin ibias 20meg
 cibias vin ibias 50f
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 
 * INPUT LEVEL
 * A schematic copy of XMin finds the gate voltage at which it carries 5 uA, with its drain held

@@ -9,7 +9,7 @@ rvin vsup vin 50m
 iibias vin ibias dc {ibias}
 ribias vin ibias 20meg
 cibias vin ibias 50f
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 
 * DUT
 * rf is joined to out, as one level up. The 4 pF to VIN stands in for the pass gate at 10 mA,

@@ -9,7 +9,7 @@ rpark vout 0 1k
 
 * BIAS AND DEVICE UNDER TEST
 * fb is joined to out, as in the core.
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 viq vin vin_an 0
 xdut vin_an 0 nb pb an_in an_out an_out an
 

@@ -6,7 +6,7 @@ Gilrest A_N signed gain into C_FB, supply gain and current
 rpark vout 0 1k
 
 * BIAS AND DEVICE UNDER TEST
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 viq vin vin_an 0
 xdut vin_an 0 nb pb an_in an_out an_out an
 

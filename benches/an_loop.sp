@@ -8,7 +8,7 @@ rpark vout 0 1k
 * BIAS AND DEVICE UNDER TEST
 * C_FB's top plate is held at AC ground, its heaviest load on an_out. The input sits at the
 * gate's 10 mA level.
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 xdut vin 0 nb pb an_in probe_ret probe_in an
 vin_level an_in 0 dc 0.75
 vtop top 0 dc 0.75

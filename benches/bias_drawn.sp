@@ -8,7 +8,7 @@ rvin vsup vin 50m
 iibias vin ibias dc {ibias}
 ribias vin ibias 20meg
 cibias vin ibias 50f
-xdut vin 0 ibias nb pb pc bias
+xdut vin 0 ibias nb pb pc 0 bias
 
 * UNITS
 vnd nd 0 dc 1.0

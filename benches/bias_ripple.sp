@@ -8,7 +8,8 @@ rpark vout 0 1k
 * DEVICE UNDER TEST
 viq vin vin_bias 0
 vib ibias ibias_pin 0
-xdut vin_bias 0 ibias_pin nb pb pc bias
+* settle is held low, as once bias-good has risen, so the pb filter is whole.
+xdut vin_bias 0 ibias_pin nb pb pc 0 bias
 
 * MIRROR LOADS
 * Both loads keep a fixed VDS, the pfet drain being referred to VIN, so that only the bias lines

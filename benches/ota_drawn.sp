@@ -8,7 +8,7 @@ rvin vsup vin 50m
 iibias vin ibias dc {ibias}
 ribias vin ibias 20meg
 cibias vin ibias 50f
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc 0 bias
 
 * A1's INPUT LEVEL
 * A schematic copy of A1's input device finds the gate voltage at which it carries 5 uA.

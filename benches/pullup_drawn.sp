@@ -7,12 +7,12 @@ rvin vsup vin 50m
 iibias vin ibias dc {ibias}
 ribias vin ibias 20meg
 cibias vin ibias 50f
-xbias vin 0 ibias nb pb pc bias
+xbias vin 0 ibias nb pb pc settle bias
 
 * DUT
 * The gate is held at 1.0 V, inside the pass gate's range from 10 mA to no load.
 vgate gate 0 dc 1.0
-xdut vin gate 0 pb pullup
+xdut vin gate 0 pb settle pullup
 
 .control
 set num_threads=1

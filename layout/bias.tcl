@@ -15,6 +15,8 @@ set cascode_w 4     ;# xcascode
 set cascode_l 0.5
 set seg_l 100       ;# every filter segment
 set drop_l 62       ;# xres_drop1 and xres_drop2
+set settle_w 1      ;# xsettle
+set settle_l 0.5
 
 # FLOORPLAN
 # The nb chain runs up the west side on the substrate, and the pb, pc and drop chains up the
@@ -226,6 +228,28 @@ set pc_head [res_head $pc_x 4 3]
 route $pb_head $high_via $pb_level [expr {[gate $p2_x $cap_l 2 1] + 3.3}] [expr {$p2_top + 0.32}]
 route $pc_head $high_via $pc_level [expr {$c_x - 1.2}] [expr {$c_top + 0.32}]
 
+# SETTLE SWITCH
+# xsettle sits on the substrate between xcap_n2 and the mirror row, its gate contact below. The
+# east end joins the pdiode column, the west end climbs to xcap_p1's gate strap (pmid), and the
+# gate leaves for the south edge on metal3.
+set sw_x 38.5
+set sw_y 24.0
+device sky130_fd_pr__nfet_01v8 xsettle $sw_x [expr {$sw_y - 0.155}] \
+    w $settle_w l $settle_l nf 1 guard 0 topc 0 botc 1
+set sw_west [expr {$sw_x - 0.395}]
+set sw_east [expr {$sw_x + 0.395}]
+set sw_strap [expr {$sw_y + 0.2}]
+via1 $sw_west $sw_strap
+via1 $sw_east $sw_strap
+rect metal2 [expr {$sw_east - 0.16}] [expr {$sw_strap - 0.16}] [expr {$sink_p_drain + 0.16}] [expr {$sw_strap + 0.16}]
+set pmid_pad [expr {$p1_top + 0.32}]
+via1 $sw_west $pmid_pad
+rect metal2 [expr {$sw_west - 0.16}] $sw_strap [expr {$sw_west + 0.16}] $pmid_pad
+set settle_level [expr {$sw_y - 1.14}]
+rect metal1 [expr {$sw_x - 0.23}] [expr {$settle_level - 0.16}] [expr {$sw_x + 0.23}] [expr {$sw_y - 0.66}]
+via12 $sw_x $settle_level
+set settle_x 59.0
+
 # GND
 # Tap A and tap B meet on a metal2 column west of the devices, and tap A reaches the strap
 # along the south edge through via stacks between the capacitor plates.
@@ -266,7 +290,8 @@ via1 $vin_x [expr {$plate_bottom + 1.0}]
 
 # PORTS
 # Every port is metal3 on the block's edge: vin and gnd as straps along the north and south
-# edges, ibias and nb on the west edge, pb and pc on the east edge.
+# edges, ibias and nb on the west edge, pb and pc on the east edge, settle on the south edge
+# east of gnd.
 edge_pin vin [expr {$mid_x0 - 1.0}] [expr {$top_edge - 2.0}] $east_edge $top_edge
 edge_pin gnd [expr {$mid_x0 - 1.0}] 0 57.0 [expr {$ntap_a + 0.6}]
 via2 $ibias_head $ibias_level
@@ -277,6 +302,9 @@ rect metal3 $pb_head [expr {$pb_level - 0.2}] [expr {$east_edge - 1.0}] [expr {$
 edge_pin pb [expr {$east_edge - 2.0}] [expr {$pb_level - 1.0}] $east_edge [expr {$pb_level + 1.0}]
 rect metal3 $pc_head [expr {$pc_level - 0.2}] [expr {$east_edge - 1.0}] [expr {$pc_level + 0.2}]
 edge_pin pc [expr {$east_edge - 2.0}] [expr {$pc_level - 1.0}] $east_edge [expr {$pc_level + 1.0}]
+rect metal3 [expr {$sw_x - 0.2}] [expr {$settle_level - 0.2}] [expr {$settle_x + 0.2}] [expr {$settle_level + 0.2}]
+rect metal3 [expr {$settle_x - 0.2}] 1.0 [expr {$settle_x + 0.2}] [expr {$settle_level + 0.2}]
+edge_pin settle [expr {$settle_x - 1.0}] 0 [expr {$settle_x + 1.0}] 2.0
 
 gds write build/layout/bias.gds
 quit -noprompt

@@ -42,6 +42,7 @@ foreach leaf [array names origin] {
 array set port {
     bias,vin {46.5 107}      bias,gnd {35 1.3}       bias,ibias {1 12}
     bias,nb {1 16}           bias,pb {79 78.2}       bias,pc {79 82.2}
+    bias,settle {59 1}
     ota,vin {59.5 77.5}      ota,gnd {63.5 1}        ota,inp {2.5 1}
     ota,inn {5.5 1}          ota,out {118 32.8}      ota,nb {118 50.9}
     ota,pb {1 73.1}          ota,pc {118 73.9}
@@ -50,7 +51,7 @@ array set port {
     a1,pc {32.5 17.8}
     fbdiv,vout {104.89 30.07} fbdiv,fb {1 4.8}       fbdiv,gnd {6.5 1}
     pullup,vin {17.5 98.67}  pullup,gate {11.395 105.5}
-    pullup,gnd {1 102.93}    pullup,pb {14.895 105.5}
+    pullup,gnd {1 102.93}    pullup,pb {14.895 105.5}    pullup,settle {8 105.5}
     an,vin {-19.5 9.4}       an,gnd {-19.5 -3.0}     an,nb {23.6 0}
     an,pb {-14.0 18.2}       an,out {-24.0 7.5}      an,fb {22.0 3.4}
     cfb,bot {32.31 9.07}     cfb,gnd {36.18 2.5}
@@ -417,6 +418,13 @@ set pc_a1 [pt a1 pc]
 set x [expr {[lindex $pc_a1 0] + 2.5}]
 jog $pc_a1 $x $track_pc
 east $track_pc $pc_start $x
+
+# settle: from the pull-up's top edge to the bias's south edge, on a track of its own between the
+# rows. The line is held at ground once the bias is good, so it may cross the channel's tracks.
+set track_settle 150.0
+riser [pt pullup settle] 3 $track_settle
+riser [pt bias settle] 3 $track_settle
+east $track_settle [lindex [pt bias settle] 0] [lindex [pt pullup settle] 0]
 
 # SIGNAL PATH
 # VREF and fb reach the error amplifier's pair from below, on tracks of their own.

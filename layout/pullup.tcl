@@ -8,6 +8,10 @@ set pull_w 2        ;# XMpull
 set pull_l 0.5
 set weak_n 8        ;# XRweak1 to XRweak8, one strip each
 set weak_l 100
+set setn_w 1        ;# XMsetn
+set setn_l 0.5
+set setp_w 0.42     ;# XMsetp
+set setp_l 4
 
 # WEAK LOAD
 # The chain runs up the west side. Strip 7 takes good and strip 0 gnd, both at the top.
@@ -69,6 +73,47 @@ via1 10.6 [expr {$ptap_y + 0.25}]
 rect metal2 [expr {$gnd_head - 0.16}] [expr {$ptap_y + 0.09}] [expr {$gnd_head + 0.16}] [expr {$head_via + 0.16}]
 rect metal2 [expr {$gnd_head - 0.16}] [expr {$ptap_y + 0.09}] 10.76 [expr {$ptap_y + 0.41}]
 
+# SETTLE INVERTER
+# Below the substrate tap, XMsetn next to the tap and XMsetp in a well of its own under it, with
+# their gate contacts facing. good comes down a metal2 column at x 11.3, and settle leaves for
+# the top edge on metal3 west of the gate port.
+set inv_x 12.5
+set setn_y [expr {$ptap_y - 1.92}]
+set setp_y [expr {$setn_y - 2.145}]
+device sky130_fd_pr__nfet_01v8 xmsetn $inv_x [expr {$setn_y - 0.155}] \
+    w $setn_w l $setn_l nf 1 guard 0 topc 0 botc 1
+device sky130_fd_pr__pfet_01v8 xmsetp $inv_x [expr {$setp_y + 0.18}] \
+    w $setp_w l $setp_l nf 1 guard 0 topc 1 botc 0
+set setn_source [expr {$inv_x - 0.395}]
+set setn_drain [expr {$inv_x + 0.395}]
+set setp_drain [expr {$inv_x - $setp_l / 2.0 - 0.145}]
+set setp_source [expr {$inv_x + $setp_l / 2.0 + 0.145}]
+
+set inv_tap [expr {$setp_y - 2.455}]
+tap nsubdiff nsubdiffcont 10.0 15.6 $inv_tap
+rect nwell 9.7 [expr {$inv_tap - 0.3}] 15.9 [expr {$setn_y - 1.2}]
+rect metal1 [expr {$setn_source - 0.115}] $setn_y [expr {$setn_source + 0.115}] [expr {$ptap_y + 0.18}]
+rect metal1 [expr {$setp_source - 0.115}] [expr {$inv_tap + 0.1}] [expr {$setp_source + 0.115}] $setp_y
+
+set good_pad [expr {$setp_y + 0.945}]
+set good_drop 11.3
+rect metal1 [expr {$good_drop - 0.16}] [expr {$setp_y + 0.415}] [expr {$inv_x + 0.23}] [expr {$good_pad + 0.16}]
+rect metal1 [expr {$inv_x - 0.23}] [expr {$setp_y + 0.415}] [expr {$inv_x + 0.23}] [expr {$setn_y - 0.66}]
+via1 $good_drop $good_pad
+rect metal2 [expr {$good_drop - 0.16}] $good_pad [expr {$good_drop + 0.16}] [expr {$good_track + 0.16}]
+
+set settle_x 13.5
+via1 $setp_drain $setp_y
+via1 $setn_drain $setn_y
+rect metal2 [expr {$setp_drain - 0.16}] [expr {$setp_y - 0.16}] [expr {$settle_x + 0.16}] [expr {$setp_y + 0.16}]
+rect metal2 [expr {$settle_x - 0.16}] [expr {$setp_y - 0.16}] [expr {$settle_x + 0.16}] [expr {$setn_y + 0.16}]
+rect metal2 [expr {$setn_drain - 0.16}] [expr {$setn_y - 0.16}] [expr {$settle_x + 0.16}] [expr {$setn_y + 0.16}]
+set settle_level [expr {$setp_y + 1.045}]
+via2 $settle_x $settle_level
+
+set vin_column 15.2
+via1 $vin_column [expr {$inv_tap + 0.25}]
+
 # GATE
 set pull_drain [strip $pull_x $pull_l 1 1]
 set gate_via [expr {$row_bottom + 1.3}]
@@ -76,11 +121,12 @@ via12 $pull_drain $gate_via
 
 # VIN
 set vin_via [expr {$ntap_y + 0.25}]
-via12 15.2 $vin_via
+via12 $vin_column $vin_via
+rect metal2 [expr {$vin_column - 0.16}] [expr {$inv_tap + 0.25}] [expr {$vin_column + 0.16}] $vin_via
 
 # PORTS
 # Every port is a metal3 square on the block's edge. The top edge is set by the gate and pb
-# ports, the east edge by vin.
+# ports, the east edge by vin. settle sits on the top edge over the resistor chain.
 set top_edge [expr {$res_y + $weak_l / 2.0 + 2.28 + 1.94}]
 set east_edge 18.5
 rect metal3 14.95 [expr {$vin_via - 0.2}] [expr {$east_edge - 1.0}] [expr {$vin_via + 0.2}]
@@ -102,6 +148,11 @@ rect metal2 [expr {$pb_x - 0.16}] $pb_pad [expr {$pb_x + 0.16}] [expr {$top_edge
 rect metal2 [expr {$pb_x - 0.16}] [expr {$top_edge - 1.16}] [expr {$pb_port_x + 0.16}] [expr {$top_edge - 0.84}]
 via2 $pb_port_x [expr {$top_edge - 1.0}]
 edge_pin pb [expr {$pb_port_x - 1.0}] [expr {$top_edge - 2.0}] [expr {$pb_port_x + 1.0}] $top_edge
+
+set settle_port_x 8.0
+rect metal3 [expr {$settle_port_x - 0.2}] [expr {$settle_level - 0.2}] [expr {$settle_x + 0.2}] [expr {$settle_level + 0.2}]
+rect metal3 [expr {$settle_port_x - 0.2}] [expr {$settle_level - 0.2}] [expr {$settle_port_x + 0.2}] [expr {$top_edge - 1.0}]
+edge_pin settle [expr {$settle_port_x - 1.0}] [expr {$top_edge - 2.0}] [expr {$settle_port_x + 1.0}] $top_edge
 
 gds write build/layout/pullup.gds
 quit -noprompt

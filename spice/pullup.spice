@@ -1,5 +1,5 @@
 * Gate pull-up released by bias-good
-.subckt pullup vin gate gnd pb
+.subckt pullup vin gate gnd pb settle
 
 * BIAS GOOD
 * good rises to VIN once two pb units carry more than the 800 kOhm load takes, which happens
@@ -15,6 +15,12 @@ XRweak5 weak4 weak5 gnd sky130_fd_pr__res_high_po_0p35 l=100
 XRweak6 weak5 weak6 gnd sky130_fd_pr__res_high_po_0p35 l=100
 XRweak7 weak6 weak7 gnd sky130_fd_pr__res_high_po_0p35 l=100
 XRweak8 weak7 gnd gnd sky130_fd_pr__res_high_po_0p35 l=100
+
+* SETTLE
+* settle holds the bias's pb filter short until good rises. The inverter trips low, so the short
+* lets go as soon as good begins to rise.
+XMsetp settle good vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, no leakage with good near VIN
+XMsetn settle good gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PULL-UP
 XMpull gate good vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of uA with good low, off with good near VIN

@@ -45,7 +45,7 @@ BLOCKS = {
               "line": "xfbdiv_dut h_fbdiv_vout h_fbdiv_fb 0 fbdiv",
               "drive": ["vout", "fb"]},
     "pullup": {"ports": {"gate": "gate"}, "bias": True,
-               "line": "xpullup_dut vin_pullup h_pullup_gate 0 pb_pullup pullup",
+               "line": "xpullup_dut vin_pullup h_pullup_gate 0 pb_pullup settle_pullup pullup",
                "drive": ["gate", "vin"]},
 }
 
@@ -194,7 +194,7 @@ def block_deck(op):
             lines.append(f"iibias_{block} vin_{block} ibias_{block} dc {{ibias}}")
             lines.append(f"ribias_{block} vin_{block} ibias_{block} 20meg")
             lines.append(f"cibias_{block} vin_{block} ibias_{block} 50f")
-            lines.append(f"xbias_{block} vin_{block} 0 ibias_{block} nb_{block} pb_{block} pc_{block} bias")
+            lines.append(f"xbias_{block} vin_{block} 0 ibias_{block} nb_{block} pb_{block} pc_{block} 0 bias")
             filtered, net = pb_filter(block)
             lines.extend(filtered)
             line = line.replace(f" pb_{block} ", f" {net} ")

@@ -12,9 +12,11 @@ rload vout 0 150
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 150u uic
-meas tran vout_end_v find v(vout) at=150u
-meas tran vout_peak_v max v(vout) from=10u to=150u
+* The run stops 30 us past the 50 us limit. That still shows VOUT staying in its window, and
+* keeps the 60 mismatch runs short.
+tran 20n 80u uic
+meas tran vout_end_v find v(vout) at=80u
+meas tran vout_peak_v max v(vout) from=10u to=80u
 
 * INRUSH INTO THE OUTPUT CAPACITOR
 let cout_current = @cout[i]

@@ -414,6 +414,13 @@ plan, also without simulation.
        layouts made it worse. C_FB is set by the gain over the peer, and
        cancellation_bound stays pending.
      - ``vin_share`` (rows cancellation, cancellation_bound)
+   * - R47
+     - ss_cold mismatch, up to 51.4 us. Slow pb delays bias-good, and A2
+       holds the gate at 0.26 to 0.49 V.
+     - minor
+     - settle shorts pb's first filter section until bias-good: up to
+       44.2 us.
+     - ``startup``, startup_mismatch, commit abb2ca1
 
 R17 to R23 came from a review of the first cut. R30 came from reading peer's worst mismatch sample. R24 to R27 came from a fresh
 reading of the changed plan (split C_FB, bias-good pull-up, A2 degeneration,

@@ -84,6 +84,14 @@ None has landed, because each leaves the regulate mean within 1.2 to 3.8 mV of i
 
 **A2's share and the cancellation at ss_cold.** With the cascoded A2 and the quiet error amplifier, ss_cold reads a share of 0.166 and a cancellation of 1.54 at 1.8 V, where the cascoded A2 alone with the first release's amplifier gave 0.045 and 1.07. Four variants ran at ss_cold on scratch configurations (share at 1.75 V, cancellation at 1.8 V): the L 8 mirror with the pb capacitor (0.297, 1.97), the L 5.6 mirror with it (0.166, 1.54, kept), the first release's A2 with the L 8 mirror (0.334, 1.45) and with the L 5.6 mirror (0.192, 1.21). The eo and a1o shares at 10 MHz are three times those at tt, so the amplifier's slower pole at ss_cold is the larger part. Both rows stay pending, and C_FB is sized again with the assembled gate net.
 
+**Start-up missed 50 us under mismatch at ss_cold.** With nominal devices start-up took 47.3 us at ss_cold, but the row startup_mismatch, which runs the start-up bench at 20 fixed-seed samples a corner, gave 43.1 to 51.4 us there, two samples over the limit, with 40.7 to 47.2 us at tt and 38.4 to 43.8 us at ff_hot (`signoff sim signoff/gilrest.toml startup` at commit a7dac7f). A probe of the nominal ss_cold deck put the cause in the bias. pb left the VIN ramp at 1.02 V against its final 0.545 V and came within 10 mV of it only after about 37 us, because the 1 MOhm pb filter with the pb lines' load settles with about 7 us of time constant at ss_cold. Bias-good therefore released the gate about 11 us after the ramp. While pb was still high, A2's XMx drove less current through XRf, so A2 held the gate at 0.49 V falling to 0.26 V while the 1 uF charged, not near the 0.1 V at which the pass array gives 97 mA. The pull-up block now inverts good into settle, and while settle is high an nfet in the bias (w 1, l 0.5) shorts the first section of the pb filter, from pdiode to pmid. Once the bias is good, settle sits at ground and the filter is whole. At ss_cold the gate is now released about 15 us from the start of the ramp, and start-up under mismatch is 37.5 to 41.7 us at tt, 39.0 to 44.2 us at ss_cold and 36.1 to 39.6 us at ff_hot (run of `make signoff` at commit abb2ca1), and 40.2 to 44.0 us at ss, 1.75 V and 85 C (`signoff sim` with `--at temp=85` at ss_cold).
+
+Variants ran on copies of the extracted start-up and ibias_absent decks with the switch and inverter added. A short of the whole filter, from pdiode to pb, gave the most margin (35.5 to 39.2 us at ss_cold), but it raised ibias_safe's peak from 1.592 to 1.599 V at ff_hot and from 1.520 to 1.531 V at tt. With IBIAS held weak, bias-good then releases the gate earlier too, and VOUT, which climbs in steady state at that bias, climbs for longer within the bench's 200 us. Inverters that trip low or high gave 1.598 and 1.601 V there. A short of the first section alone gave 1.596 V with the symmetric inverter and 1.595 V with one that trips low, which is kept. In the drawn circuit ibias_safe reads 1.595 V at ff_hot and 1.526 V at tt, 3.5 mV more of a 77 mV miss. Its junctions sit on pdiode and pmid, not on pb, and bias_ripple_p reads 1.36 %/V at ss_cold, as before.
+
+The three new devices reshuffle every fixed-seed draw, so the mismatch rows now sample other circuits. In the same run the worst gain over the peer fell from 2.04 to 1.60 dB at ss_cold, and the worst A2 share at ss_cold from 0.122 to 0.078. The 21 peer runs at ss_cold, repeated with the switch made inert and the earlier wire loads (the previous circuit with the new draws), gave every sample's gain within 0.015 dB of the new circuit's, 1.59 dB in the worst, so the fall comes from the draws and not from the change.
+
+The start-up bench then stopped at 80 us instead of 150 us, since its 63 runs had become the sign-off's second-largest cost (3941 s of CPU time). At ss_cold it gives the same figures as before (41.249 us nominal, 38.989 to 44.157 us over the 20 samples).
+
 ## Benches and operating points
 
 **The replay's VIN was a sawtooth.** PULSE with zero width and a period of rise plus fall rose for 250 ns, held and then dropped 40 mV in one step, an ideal edge that set the replay's peak deviation. The fixture now writes the ripple as a repeating PWL triangle. Its waveform was checked once: 1.780 to 1.820 V at VIN 1.8 V, crossing 1.81 V at 688 and 812 ns in the second period, as a 2 MHz triangle does.

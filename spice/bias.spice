@@ -35,9 +35,10 @@ xres_p1b p1a p1b vin sky130_fd_pr__res_high_po_0p35 l=100
 xres_p1c p1b p1c vin sky130_fd_pr__res_high_po_0p35 l=100
 xres_p1d p1c pmid vin sky130_fd_pr__res_high_po_0p35 l=100
 xcap_p1 vin pmid vin vin sky130_fd_pr__pfet_01v8 w=56 l=10 nf=4 ad=16.24 as=16.24 pd=57.16 ps=57.16 $ 3 pF to VIN at about 5.6 fF/um2
-* settle is high until bias-good rises. It shorts the first section, so that pb reaches its
-* level inside the VIN ramp instead of over tens of microseconds at ss_cold. The switch's
-* junctions sit on pdiode and pmid, not on pb, where a ground capacitance would pass ripple.
+* settle is high until bias-good rises, and shorts the first section meanwhile. Only the second
+* section is then left to settle pb, so bias-good lets go of the gate about 5 us after the VIN
+* ramp at ss_cold rather than 11 us. The switch's junctions sit on pdiode and pmid, not on pb,
+* where a ground capacitance would pass ripple.
 xsettle pdiode settle pmid gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 400 kOhm
 xres_p2a pmid p2a vin sky130_fd_pr__res_high_po_0p35 l=100 $ 600 kOhm second section
 xres_p2b p2a p2b vin sky130_fd_pr__res_high_po_0p35 l=100

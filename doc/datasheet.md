@@ -84,7 +84,7 @@ The peer is the same extracted circuit with C_FB's top plate on ground. The gain
 | recovery after the short | until VOUT stays within 1 % | 17.7 | | 19.8 | us | S (short), extracted |
 | peak deviation through the replay | 200 us replay, after 40 us | 6.2 | 8.4 | 10.5 | mV | M, model |
 
-The pull-up holds the pass device off until bias-good rises. Until then the pull-up's settle output closes a switch across the first section of the bias's pb filter, so that pb settles within the VIN ramp rather than over tens of microseconds, and bias-good releases the gate soon after the ramp.
+The pull-up holds the pass device off until bias-good rises. Until then the pull-up's settle output closes a switch across the first section of the bias's pb filter, so that pb settles faster and bias-good releases the gate about 5 us after the VIN ramp at ss_cold.
 
 ### Noise
 
